@@ -9,6 +9,14 @@ xdut vdd 0 in out robdrv
 cload out 0 1p
 
 .control
+* reference current at the DC point
+op
+let iref_ua = 1e6 * @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
+echo "iref_ua = $&iref_ua"
+if iref_ua < 4.3
+  echo "reference current $&iref_ua uA is below 80% of its lowest design value"
+  quit 1
+end
 ac dec 50 10k 20g
 
 * gain at 500 MHz

@@ -9,25 +9,28 @@ xdut vdd 0 in out robdrv
 cload out 0 1p
 
 .control
+set wr_singlescale
+set wr_vecnames
 set numdgt=12
-echo "# source_v in_v out_v" > compression_sweep.txt
 
-* sweep the source, fundamentals over the last five periods
+* reference current at the DC point
+op
+let iref_ua = 1e6 * @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
+echo "iref_ua = $&iref_ua"
+if iref_ua < 4.3
+  echo "reference current $&iref_ua uA is below 80% of its lowest design value"
+  quit 1
+end
+
+echo "# source_v file" > compression_levels.txt
+
+* sweep the source, one waveform file a level
+* The post script takes the fundamentals over the last 10 ns (five periods).
 foreach level 0.002 0.005 0.01 0.016 0.024 0.034 0.048 0.068 0.1 0.15 0.22
   alter @vsrc[sin] = [ 0 $level 500meg ]
   tran 1p 20n 0 5p
-  let w = 2 * pi * 500e6
-  let out_cos = v(out) * cos(w * time)
-  let out_sin = v(out) * sin(w * time)
-  let in_cos = v(in) * cos(w * time)
-  let in_sin = v(in) * sin(w * time)
-  meas tran oc integ out_cos from=10n to=20n
-  meas tran os integ out_sin from=10n to=20n
-  meas tran ic integ in_cos from=10n to=20n
-  meas tran is integ in_sin from=10n to=20n
-  let out_peak = sqrt(oc * oc + os * os) / 5n
-  let in_peak = sqrt(ic * ic + is * is) / 5n
-  echo "$level $&in_peak $&out_peak" >> compression_sweep.txt
+  wrdata compression_{$level}.txt v(in) v(out)
+  echo "$level compression_{$level}.txt" >> compression_levels.txt
 end
 .endc
 .end

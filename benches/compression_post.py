@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""robdrv output 1 dB compression point from the amplitude sweep."""
+"""robdrv output 1 dB compression point from the level sweep."""
 
 import os
 import sys
@@ -13,10 +13,10 @@ from robdrv import compression  # noqa: E402
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "compression_sweep.txt"
-    sweep = compression.read_sweep(path)
-    print(f"p1db_mv = {1e3 * compression.p1db(sweep[:, 1], sweep[:, 2]):.3f}")
-    print(f"gain_small_db = {20 * np.log10(sweep[0, 2] / sweep[0, 1]):.3f}")
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "compression_levels.txt"
+    _, inputs, outputs = compression.sweep(path)
+    print(f"p1db_mv = {1e3 * compression.p1db(inputs, outputs):.3f}")
+    print(f"gain_small_db = {20 * np.log10(outputs[0] / inputs[0]):.3f}")
 
 
 if __name__ == "__main__":

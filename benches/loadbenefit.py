@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from robdrv import levelsearch, spicerun  # noqa: E402
+from robdrv import levelsearch, reference, spicerun  # noqa: E402
 
 SUPPLY = """
 vdd vdd 0 {vdd}
@@ -22,10 +22,11 @@ xdut vdd 0 in out robdrv
 """
 
 WITHOUT_LOAD = """
-xinput vdd 0 in x x robdrv_input
-xcore vdd 0 x x out2 lf lf robdrv_core
+xinput vdd 0 in x x vbp robdrv_input
+xcore vdd 0 x x out2 lf lf vbp robdrv_core
 xfollower vdd 0 out2 out vbn robdrv_follower
 xbias vdd 0 vbn robdrv_bias
+xgmref vdd 0 vbp robdrv_gmref
 """
 
 FOLLOWER = """
@@ -36,6 +37,8 @@ xbias vdd 0 vbn robdrv_bias
 AC_CONTROL = """
 vsrc src 0 dc 0 ac 1
 .control
+op
+{check}
 ac dec 50 10meg 20g
 let gain = db(v(out) / v(in))
 meas ac gain_noload_db find gain at=500e6
@@ -49,25 +52,30 @@ echo "peaking_noload_db = $&peaking_noload_db"
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loadbenefit"))
-    header = os.environ.get("SIGNOFF_HEADER")
+    header = spicerun.signoff_header()
     netlist = os.environ.get("SIGNOFF_NETLIST")
     sources = levelsearch.tone_sources("src")
     results = {}
 
-    # search the level in each circuit
-    for name, circuit in (("load", WITH_LOAD), ("noload", WITHOUT_LOAD), ("follower", FOLLOWER)):
+    # search the level in each circuit, the follower alone has no reference
+    circuits = (("load", WITH_LOAD, "xdut.xgmref"), ("noload", WITHOUT_LOAD, "xgmref"), ("follower", FOLLOWER, None))
+    for name, circuit, gmref in circuits:
         print(f"loadbenefit: level search {name} in {folder / name}", flush=True)
         text = circuit.format(root=spicerun.ROOT) + SUPPLY + sources
-        results[name] = levelsearch.run(folder / name, f"robdrv {name}", text, "out", header, netlist)
+        prelude = reference.check_lines(gmref, f"iref_{name}_ua") if gmref else ""
+        results[name] = levelsearch.run(
+            folder / name, f"robdrv {name}", text, "out", header, netlist, prelude=prelude)
 
     # small-signal gain without the load
     print(f"loadbenefit: AC without the load in {folder / 'ac'}", flush=True)
     lines = ["* robdrv without the active load"]
-    lines += [f".include {header}"] if header else [spicerun.corner_lines(os.environ.get("SIGNOFF_CORNER", "tt"))]
+    lines += [f".include {header}"]
     lines += [f".include {netlist}"] if netlist else []
-    lines += [WITHOUT_LOAD, SUPPLY, AC_CONTROL]
+    lines += [WITHOUT_LOAD, SUPPLY, AC_CONTROL.format(check=reference.check_lines("xgmref", "iref_ac_ua"))]
     ac = spicerun.run_deck(folder / "ac", "\n".join(lines))
 
+    for name in ("load", "noload"):
+        print(f"iref_{name}_ua = {results[name].figures[f'iref_{name}_ua']:.4f}")
     for name, result in results.items():
         print(f"imd3_{name}_dbc = {result.imd3_dbc:.3f}")
         print(f"tone_{name}_mv = {min(result.tone_low_mv, result.tone_high_mv):.4f}")

@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from robdrv import levelsearch, spicerun  # noqa: E402
+from robdrv import gateswing, levelsearch, reference, spicerun  # noqa: E402
+from robdrv.spiceout import SpiceOutputError, read_wrdata  # noqa: E402
 
 CIRCUIT = """
 .include {root}/cells/robdrv.sp
@@ -18,20 +19,45 @@ xdut vdd 0 in out robdrv
 cload out 0 1p
 """
 
+# A stage 1 unit shares the bias of stage 2 and the load, and keeps its device
+# names when the core is extracted, so it gives the pair overdrive.
+UNIT = """let unit_current = abs(@n.xdut.xinput.xs1u1.xn.nsg13_lv_nmos[ids])
+let unit_gm = @n.xdut.xinput.xs1u1.xn.nsg13_lv_nmos[gm] + @n.xdut.xinput.xs1u1.xp.nsg13_lv_pmos[gm]
+echo "unit_current = $&unit_current"
+echo "unit_gm = $&unit_gm"
+"""
+
+GATES = {"stage2": "v(xdut.x)", "load": "v(xdut.xcore.gl)"}
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/twotone"))
+    header = spicerun.signoff_header()
     circuit = CIRCUIT.format(root=spicerun.ROOT, sources=levelsearch.tone_sources("src"))
 
     # search the level and measure
     print(f"twotone: level search in {folder}", flush=True)
     result = levelsearch.run(
-        folder, "robdrv two-tone", circuit, "out",
-        os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+        folder, "robdrv two-tone", circuit, "out", header, os.environ.get("SIGNOFF_NETLIST"),
+        prelude=reference.check_lines("xdut.xgmref") + "\n" + UNIT, probes=list(GATES.values()))
 
+    # gate swings against the pair overdrive
+    overdrive = gateswing.pair_overdrive(result.figures["unit_current"], result.figures["unit_gm"])
+    time, vectors = read_wrdata(result.data)
+    swings = {}
+    for name, vector in GATES.items():
+        if vector not in vectors:
+            raise SpiceOutputError(f"{result.data}: no vector '{vector}'")
+        swings[name] = gateswing.peak_swing(time, vectors[vector], levelsearch.SETTLE, time[-1])
+
+    print(f"iref_ua = {result.figures['iref_ua']:.4f}")
     print(f"tone_low_mv = {result.tone_low_mv:.4f}")
     print(f"tone_high_mv = {result.tone_high_mv:.4f}")
     print(f"imd3_dbc = {result.imd3_dbc:.3f}")
+    print(f"overdrive_v = {overdrive:.4f}")
+    for name, swing in swings.items():
+        print(f"swing_{name}_mv = {1e3 * swing:.2f}")
+        print(f"swing_{name}_over_overdrive = {swing / overdrive:.3f}")
 
 
 if __name__ == "__main__":

@@ -109,18 +109,21 @@ Settling taken against a drifting end
 Follower gain lost to VBN coupling
    With 2.4 pF on VBN the sink's C_gd put 6.7% of OUT onto VBN and the sink
    loaded OUT like a conductance, costing about 0.5 dB. 15 pF of decoupling
-   brings the coupling near 2%.
+   brings the coupling near 2%. The figures in this note are from a scratch
+   run of the first cut that was not kept; not reproduced.
 
 Follower current high at tt
    A 1:20 mirror at L = 0.3 um gave 4.7 mA at tt because of DIBL, with the
    sink at a higher V_DS than the diode. Both now use L = 0.4 um and the diode
    has one finger more than 1:20, which gives 4.1 mA at tt and 3.05 mA at
-   ss_cold.
+   ss_cold. The currents are from a scratch run of the first cut that was not
+   kept; not reproduced.
 
 Follower bandwidth at ss_hot
    MSF at L = 0.3 um gave the follower alone 1.98 GHz at ss_hot because of
    its C_gs. L = 0.2 um gives 2.38 GHz and still leaves OUT at 0.45 V at
-   ss_cold.
+   ss_cold. The bandwidths and the output level are from a scratch run of the
+   first cut that was not kept; not reproduced.
 
 Open: the follower's input impedance
    The follower's input resistance at OUT2 is negative above about 0.3 GHz
@@ -129,4 +132,6 @@ Open: the follower's input impedance
    inductance peaks (+15.8 dB at 3.3 GHz from 100 ohm and 10 nH). A series
    gate resistor of 200 to 300 ohm would cure it at a cost of 0.7 to 0.9 GHz
    of the follower's own bandwidth. It is not fitted, because OUT2 is driven
-   by stage 2 and R_F2, which are resistive.
+   by stage 2 and R_F2, which are resistive. The input resistance, the
+   peaking with 10 nH and the cost of the gate resistor are from a scratch run
+   of the first cut that was not kept; not reproduced.

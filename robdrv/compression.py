@@ -1,6 +1,15 @@
 """Output 1 dB compression point."""
 
+from pathlib import Path
+
 import numpy as np
+
+from .fourier import phasor
+from .spiceout import SpiceOutputError, read_wrdata
+
+FREQUENCY = 500e6
+PERIODS = 5
+VECTORS = ("v(in)", "v(out)")
 
 
 def p1db(input_amplitudes, output_amplitudes):
@@ -38,24 +47,61 @@ def p1db(input_amplitudes, output_amplitudes):
     return 10 ** ((level_db + gain_db[0] - 1.0) / 20)
 
 
-def read_sweep(path, columns=3):
-    """Rows of an amplitude sweep written by a bench, '#' lines skipped."""
-    rows = []
+def read_levels(path):
+    """Source level and waveform file of each sweep point, in sweep order.
+
+    Each line of the list holds a level in volts and the name of a wrdata
+    file in the list's folder. Lines starting with '#' are skipped.
+    """
+    path = Path(path)
     try:
-        text = open(path).read()
+        text = path.read_text()
     except FileNotFoundError:
-        raise ValueError(f"{path}: no sweep file") from None
+        raise ValueError(f"{path}: no level list") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+
+    levels = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected a level and a file name, got '{line.strip()}'")
         try:
-            values = [float(field) for field in fields]
+            level = float(fields[0])
         except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(values) != columns or not np.all(np.isfinite(values)):
-            raise ValueError(f"{path}:{number}: expected {columns} finite numbers, got '{line.strip()}'")
-        rows.append(values)
-    if not rows:
+            raise ValueError(f"{path}:{number}: level '{fields[0]}' is not a number") from None
+        if not (np.isfinite(level) and level > 0):
+            raise ValueError(f"{path}:{number}: level {fields[0]} is not a positive number")
+        levels.append((level, path.parent / fields[1]))
+    if not levels:
         raise ValueError(f"{path}: no sweep points")
-    return np.array(rows)
+    return levels
+
+
+def fundamentals(path, frequency=FREQUENCY, periods=PERIODS, vectors=VECTORS):
+    """Peak amplitude of the fundamental of each vector over the last whole periods of a wrdata file."""
+    time, data = read_wrdata(path)
+    for name in vectors:
+        if name not in data:
+            raise SpiceOutputError(f"{path}: no vector '{name}' (has {', '.join(data)})")
+        if np.iscomplexobj(data[name]):
+            raise SpiceOutputError(f"{path}: vector '{name}' is complex, not a transient waveform")
+
+    # take the window back from the end of the record
+    t_stop = time[-1]
+    t_start = t_stop - periods / frequency
+    try:
+        return [float(abs(phasor(time, data[name], frequency, t_start, t_stop))) for name in vectors]
+    except ValueError as error:
+        raise SpiceOutputError(f"{path}: {error}") from None
+
+
+def sweep(path, frequency=FREQUENCY, periods=PERIODS):
+    """Source levels and fundamental amplitudes at the input and output, from a level list."""
+    rows = []
+    for level, waveform in read_levels(path):
+        rows.append([level, *fundamentals(waveform, frequency, periods)])
+    rows = np.array(rows)
+    return rows[:, 0], rows[:, 1], rows[:, 2]

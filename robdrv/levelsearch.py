@@ -1,7 +1,6 @@
 """Two-tone level search in one ngspice session."""
 
-import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spicerun
@@ -24,7 +23,7 @@ CONTROL = """
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-
+{prelude}
 * predict the levels from the AC gain
 ac lin 1 {low} {low}
 let level = {target} / mag(v({output}))
@@ -58,7 +57,7 @@ repeat 2
   set level_high = "$&level"
   set pass = 2
 end
-wrdata {data} v({output})
+wrdata {data} v({output}){probes}
 let source_low_mv = 1e3 * $used_low
 let source_high_mv = 1e3 * $used_high
 echo "source_low_mv = $&source_low_mv"
@@ -79,6 +78,8 @@ class Result:
     tone_high_mv: float
     product_low_mv: float
     product_high_mv: float
+    figures: dict = field(default_factory=dict)
+    data: Path | None = None
 
 
 def tone_sources(node):
@@ -89,19 +90,24 @@ def tone_sources(node):
     ])
 
 
-def deck(title, circuit, output, data_file, header=None, netlist=None):
-    """A whole level-search deck around circuit, which must use tone_sources."""
-    lines = [f"* {title}"]
-    if header:
-        lines.append(f".include {header}")
-    else:
-        lines.append(spicerun.corner_lines(os.environ.get("SIGNOFF_CORNER", "tt")))
+def deck(title, circuit, output, data_file, header, netlist=None, prelude="", probes=()):
+    """A whole level-search deck around circuit, which must use tone_sources.
+
+    header is the file of the corner's models, temperature and supply.
+    prelude holds control lines run first, at the DC point, and probes
+    are more vectors written beside the output.
+    """
+    if not header:
+        raise ValueError(f"{title}: no corner header, the deck would have no models, temperature or supply")
+    lines = [f"* {title}", f".include {header}"]
     if netlist:
         lines.append(f".include {netlist}")
     lines += [".option method=gear reltol=1e-4", circuit]
     control = CONTROL.format(
         low=f"{TONE_LOW:.0f}", high=f"{TONE_HIGH:.0f}", target=TARGET, output=output,
         settle=f"{SETTLE:.3e}", stop=f"{STOP:.3e}", data=data_file,
+        prelude=f"\n* DC point\nop\n{prelude}\n" if prelude else "",
+        probes="".join(f" {probe}" for probe in probes),
     )
     return "\n".join(lines) + "\n" + control
 
@@ -115,15 +121,20 @@ def check_levels(tone_low, tone_high, where=""):
                 f"more than {TOLERANCE:.0%} from {TARGET * 1e3:.0f} mV")
 
 
-def run(folder, title, circuit, output, header=None, netlist=None):
+def run(folder, title, circuit, output, header, netlist=None, prelude="", probes=()):
     """Run one level search and return IMD3 at the target level.
+
+    The result carries the figures that the deck echoed and the path of the
+    written waveforms, which hold the probes too.
 
     Raises LevelError when a final tone is more than TOLERANCE from TARGET.
     """
     folder = Path(folder)
+    if header and not Path(header).is_file():
+        raise spicerun.SimulationError(f"{title}: corner header {header} does not exist")
     data = "tones.txt"
-    text = deck(title, circuit, output, data, header, netlist)
-    spicerun.run_deck(folder, text)
+    text = deck(title, circuit, output, data, header, netlist, prelude, probes)
+    figures = spicerun.run_deck(folder, text)
     result = imd3_file(folder / data, f"v({output})", TONE_LOW, TONE_HIGH, SETTLE)
     check_levels(result.tone1, result.tone2, str(folder))
     return Result(
@@ -132,4 +143,6 @@ def run(folder, title, circuit, output, header=None, netlist=None):
         tone_high_mv=result.tone2 * 1e3,
         product_low_mv=result.product_lower * 1e3,
         product_high_mv=result.product_upper * 1e3,
+        figures=figures,
+        data=folder / data,
     )

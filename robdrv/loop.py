@@ -11,10 +11,12 @@ REFERENCE = 500e6
 
 @dataclass(frozen=True)
 class Margin:
-    """Phase margin at the highest unity crossing of |T|.
+    """Worst phase margin over the downward unity crossings of |T|, and min |1 + T|.
 
-    crossing is None when |T| stays below 1 over the sweep, and the phase
-    margin is then reported as 180 degrees.
+    crossing is the frequency of the worst crossing, or None when |T| stays
+    below 1 over the sweep, and the phase margin is then reported as 180
+    degrees.  min_return is the least distance of T from -1 over the sweep,
+    which also catches a loop that comes close to -1 without reaching |T| = 1.
     """
 
     phase_margin: float
@@ -22,6 +24,7 @@ class Margin:
     peak_gain: float
     reference: float | None
     reference_gain: float | None
+    min_return: float
 
 
 # The loop is broken by Vprobe, 0 V in series, with its + terminal at node x
@@ -91,9 +94,10 @@ def gain_at(frequency, loop_gain, at):
 
 
 def phase_margin(frequency, loop_gain, reference=REFERENCE):
-    """Phase margin, 180 degrees plus the phase of T at the highest unity crossing.
+    """Worst phase margin, 180 degrees plus the phase of T, over every downward unity crossing.
 
-    The phase is unwrapped from the lowest frequency.  The crossing is
+    A crossing is downward where |T| falls through 1 going up in frequency.
+    The phase is unwrapped from the lowest frequency.  Each crossing is
     interpolated linearly in log frequency.  |T| at the top of the sweep must
     be below 1, otherwise the last crossing is not in the data.
     """
@@ -102,18 +106,22 @@ def phase_margin(frequency, loop_gain, reference=REFERENCE):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     peak = float(np.abs(loop_gain).max())
     reference_gain = None if reference is None else gain_at(frequency, loop_gain, reference)
+    min_return = float(np.abs(1 + loop_gain).min())
 
     # report no crossing as 180 degrees
-    above = np.flatnonzero(level >= 0)
-    if above.size == 0:
-        return Margin(180.0, None, peak, reference, reference_gain)
-    index = above[-1]
-    if index == frequency.size - 1:
+    if level.max() < 0:
+        return Margin(180.0, None, peak, reference, reference_gain, min_return)
+    if level[-1] >= 0:
         raise ValueError(f"|T| = {abs(loop_gain[-1]):.4g} at the top of the sweep ({frequency[-1]:.9g} Hz), "
                          "the last unity crossing is beyond the data")
 
-    # interpolate the highest crossing in log frequency
-    fraction = level[index] / (level[index] - level[index + 1])
-    log_frequency = np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])
-    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return Margin(float(180.0 + crossing_phase), float(np.exp(log_frequency)), peak, reference, reference_gain)
+    # interpolate every downward crossing in log frequency
+    downward = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
+    fraction = level[downward] / (level[downward] - level[downward + 1])
+    log_frequency = np.log(frequency[downward]) + fraction * np.log(frequency[downward + 1] / frequency[downward])
+    margins = 180.0 + phase[downward] + fraction * (phase[downward + 1] - phase[downward])
+
+    # keep the worst
+    worst = int(np.argmin(margins))
+    return Margin(float(margins[worst]), float(np.exp(log_frequency[worst])), peak, reference, reference_gain,
+                  min_return)

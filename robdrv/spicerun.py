@@ -56,6 +56,18 @@ def corner_lines(name):
     ])
 
 
+def signoff_header():
+    """Corner header that signoff writes for a command bench, from SIGNOFF_HEADER."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise SimulationError(
+            "SIGNOFF_HEADER is not set: run the bench through signoff, whose header holds the corner's "
+            "models, temperature and supply")
+    if not Path(header).is_file():
+        raise SimulationError(f"SIGNOFF_HEADER names {header}, which does not exist")
+    return header
+
+
 def run_deck(folder, deck):
     """Run one deck in its own folder and return the figures that it echoed."""
     folder = Path(folder)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Two-tone numerical floor on a resistive divider."""
 
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from robdrv import levelsearch  # noqa: E402
+from robdrv import levelsearch, spicerun  # noqa: E402
 
 # rppd divider in place of the driver, same source, load and level search
 CIRCUIT = """
@@ -21,10 +22,21 @@ LIMIT = -80.0
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/numerical_floor")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default="build/numerical_floor")
+    parser.add_argument("--corner", default="tt", help="corner of signoff/robdrv.limits.toml")
+    args = parser.parse_args()
+    folder = Path(args.folder).resolve()
+
+    # write the corner header that signoff would give a bench
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {args.corner}\n{spicerun.corner_lines(args.corner)}\n")
+    print(f"numerical floor: corner {args.corner} in {header}", flush=True)
+
     print(f"numerical floor: level search on a divider in {folder}", flush=True)
     circuit = CIRCUIT.format(sources=levelsearch.tone_sources("src"))
-    result = levelsearch.run(folder, "robdrv two-tone floor", circuit, "out")
+    result = levelsearch.run(folder, "robdrv two-tone floor", circuit, "out", header)
     print(f"tones {result.tone_low_mv:.3f} mV and {result.tone_high_mv:.3f} mV")
     print(f"imd3_dbc = {result.imd3_dbc:.2f}")
     if not result.imd3_dbc < LIMIT:

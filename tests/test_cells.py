@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from robdrv import reference
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 OWN = {path.stem for path in CELLS.glob("*.sp")}
@@ -18,8 +20,8 @@ def instances(path, subckt):
 
 def test_bench_k_matches_core_units():
     core = CELLS / "robdrv_core.sp"
-    stage2 = [m for m in instances(core, "robdrv_unit") if m.group(1).split()[2:] == ["X", "OUT2"]]
-    load = [m for m in instances(core, "robdrv_unit") if m.group(1).split()[3] == "LOAD"]
+    stage2 = [m for m in instances(core, "robdrv_unit") if m.group(1).split()[2:] == ["X", "XP", "OUT2"]]
+    load = [m for m in instances(core, "robdrv_unit") if m.group(1).split()[4] == "LOAD"]
     bench = (ROOT / "benches" / "ac.sp").read_text()
     k = re.search(r"^let k_load = (\d+)/(\d+)$", bench, re.MULTILINE)
     assert stage2 and load and k
@@ -41,3 +43,12 @@ def test_unit_instances_are_distinct():
     for path in (CELLS / "robdrv_input.sp", CELLS / "robdrv_core.sp"):
         names = [line.split()[0] for line in path.read_text().splitlines() if line.endswith("robdrv_unit")]
         assert len(names) == len(set(names)) > 0
+
+
+def test_reference_threshold_is_one_value():
+    # every bench that starts from the DC point fails below the same reference current
+    limits = set()
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        limits.update(re.findall(r"^if iref\w*_ua < ([0-9.]+)$", path.read_text(), re.MULTILINE))
+    assert limits == {f"{reference.MINIMUM_UA}"}
+    assert reference.MINIMUM_UA == pytest.approx(0.8 * reference.LOWEST_DESIGN_UA, abs=0.01)

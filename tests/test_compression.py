@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from robdrv.compression import p1db, read_sweep
+from make_compression_case import SOURCE_LEVELS, expected
+from robdrv.compression import fundamentals, p1db, read_levels, sweep
+from robdrv.spiceout import SpiceOutputError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -59,17 +61,68 @@ def test_bad_sweep_fails(inputs, outputs, message):
         p1db(inputs, outputs)
 
 
-def test_sweep_file_reads():
-    sweep = read_sweep(CASES / "sweep_good.txt")
-    assert sweep.shape == (3, 3)
-    assert sweep[2, 2] == pytest.approx(0.041)
+@pytest.mark.parametrize("level", SOURCE_LEVELS)
+def test_fundamentals_match_known_amplitudes(level):
+    pin, out = fundamentals(CASES / f"compression_{level}.txt")
+    expected_pin, expected_out = expected(level)
+    assert pin == pytest.approx(expected_pin, rel=1e-5)
+    assert out == pytest.approx(expected_out, rel=1e-5)
 
 
-def test_sweep_file_missing_fails():
-    with pytest.raises(ValueError, match="no sweep file"):
-        read_sweep(CASES / "no_such_sweep.txt")
+def test_sweep_reads_every_level_in_order():
+    levels, inputs, outputs = sweep(CASES / "compression_levels.txt")
+    np.testing.assert_allclose(levels, [float(level) for level in SOURCE_LEVELS], rtol=1e-12)
+    analytic = np.array([expected(level) for level in SOURCE_LEVELS])
+    np.testing.assert_allclose(inputs, analytic[:, 0], rtol=1e-5)
+    np.testing.assert_allclose(outputs, analytic[:, 1], rtol=1e-5)
+    assert p1db(inputs, outputs) == pytest.approx(p1db(analytic[:, 0], analytic[:, 1]), rel=1e-5)
 
 
-def test_sweep_file_garbled_fails():
-    with pytest.raises(ValueError, match="sweep_garbled.txt:3"):
-        read_sweep(CASES / "sweep_garbled.txt")
+def test_window_reaching_into_the_start_fails_to_match():
+    # ten periods take in the burst before 8 ns
+    pin, out = fundamentals(CASES / "compression_0.1.txt", periods=10)
+    assert pin != pytest.approx(expected("0.1")[0], rel=1e-3)
+
+
+def test_record_shorter_than_the_window_fails():
+    with pytest.raises(SpiceOutputError, match="compression_0.1.txt: .*do not cover the window"):
+        fundamentals(CASES / "compression_0.1.txt", periods=11)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(SpiceOutputError, match=r"no vector 'v\(missing\)'"):
+        fundamentals(CASES / "compression_0.1.txt", vectors=("v(in)", "v(missing)"))
+
+
+def test_missing_level_list_fails():
+    with pytest.raises(ValueError, match="no level list"):
+        sweep(CASES / "absent_levels.txt")
+
+
+def test_missing_waveform_file_fails():
+    with pytest.raises(SpiceOutputError, match=r"compression_0\.12\.txt: no such file"):
+        sweep(CASES / "compression_levels_missing.txt")
+
+
+def test_garbled_level_list_fails():
+    with pytest.raises(ValueError, match=r"compression_levels_garbled\.txt:5: level '0\.l' is not a number"):
+        sweep(CASES / "compression_levels_garbled.txt")
+
+
+def test_garbled_waveform_file_fails():
+    with pytest.raises(SpiceOutputError, match=r"garbled_text\.txt: line 10: .* is not a number"):
+        sweep(CASES / "compression_levels_garbled_waveform.txt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("# source_v file\n", "no sweep points"),
+    ("0.01\n", "expected a level and a file name"),
+    ("0.01 a.txt b.txt\n", "expected a level and a file name"),
+    ("-0.01 a.txt\n", "not a positive number"),
+    ("nan a.txt\n", "not a positive number"),
+])
+def test_bad_level_list_fails(tmp_path, text, message):
+    path = tmp_path / "levels.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_levels(path)

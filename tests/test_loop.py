@@ -48,26 +48,67 @@ LEVELS = np.array([20, -10, 10, -30, -50, -70])
 FREQUENCY = 10 ** np.arange(6, 11.01, 0.05)
 
 
-def synthetic(levels, phases):
+def synthetic(levels, phases, knots=KNOTS):
     log_frequency = np.log10(FREQUENCY)
-    level = np.interp(log_frequency, KNOTS, levels)
-    phase = np.interp(log_frequency, KNOTS, phases)
+    level = np.interp(log_frequency, knots, levels)
+    phase = np.interp(log_frequency, knots, phases)
     return 10 ** (level / 20) * np.exp(1j * np.radians(phase))
 
 
-# take the last crossing whichever crossing is worse, and unwrap past -180 degrees
-@pytest.mark.parametrize("phases, first, last", [
-    ([-150, -150, -120, -120, -180, -180], 30, 60),
-    ([-120, -120, -150, -150, -180, -180], 60, 30),
-    ([-10, -90, -190, -220, -260, -300], None, -17.5),
+# take the worse downward crossing in either order, and unwrap past -180 degrees
+@pytest.mark.parametrize("phases, crossing, margin", [
+    ([-150, -150, -120, -120, -180, -180], 10 ** (20 / 3), 30),
+    ([-120, -120, -150, -150, -180, -180], 10**8.25, 30),
+    ([-10, -90, -190, -220, -260, -300], 10**8.25, -17.5),
 ])
-def test_highest_crossing_is_taken(phases, first, last):
-    margin = phase_margin(FREQUENCY, synthetic(LEVELS, phases))
-    assert margin.crossing == pytest.approx(10**8.25, rel=1e-9)
-    assert margin.phase_margin == pytest.approx(last, abs=1e-9)
-    if first is not None:
-        assert margin.phase_margin != pytest.approx(first, abs=1)
-    assert margin.peak_gain == pytest.approx(10, rel=1e-9)
+def test_worst_downward_crossing_is_taken(phases, crossing, margin):
+    result = phase_margin(FREQUENCY, synthetic(LEVELS, phases))
+    assert result.crossing == pytest.approx(crossing, rel=1e-9)
+    assert result.phase_margin == pytest.approx(margin, abs=1e-9)
+    assert result.peak_gain == pytest.approx(10, rel=1e-9)
+
+
+# margins of 25 and 70 degrees, swapped between the lower and the higher crossing
+@pytest.mark.parametrize("phases, crossing, margin", [
+    ([-155, -155, -110, -110, -200, -200], 10 ** (20 / 3), 25),
+    ([-110, -110, -155, -155, -200, -200], 10**8.25, 25),
+])
+def test_lower_crossing_can_be_the_worst(phases, crossing, margin):
+    result = phase_margin(FREQUENCY, synthetic(LEVELS, phases))
+    assert result.crossing == pytest.approx(crossing, rel=1e-9)
+    assert result.phase_margin == pytest.approx(margin, abs=1e-9)
+
+
+def test_upward_crossing_is_not_a_margin():
+    # |T| rises through 1 at 10^7.5 Hz with its phase at -178 degrees
+    knots = [6, 7, 7.5, 8, 9, 10, 11]
+    levels = [20, -10, 0, 10, -30, -50, -70]
+    phases = [-100, -100, -178, -110, -110, -120, -140]
+    result = phase_margin(FREQUENCY, synthetic(levels, phases, knots))
+    assert result.phase_margin == pytest.approx(70, abs=1e-9)
+    assert result.crossing == pytest.approx(10**8.25, rel=1e-9)
+
+
+# |T| peaks below 1 at two frequencies, the nearer one to -1 first or second
+@pytest.mark.parametrize("phases", [
+    [-100, -175, -100, -150, -100, -100],
+    [-100, -150, -100, -175, -100, -100],
+])
+def test_near_miss_reads_180_with_small_return_difference(phases):
+    knots = [6, 7, 8, 9, 10, 11]
+    peak = 20 * np.log10(0.95)
+    result = phase_margin(FREQUENCY, synthetic([-20, peak, -20, peak, -40, -60], phases, knots))
+    assert result.phase_margin == 180
+    assert result.crossing is None
+    assert result.peak_gain == pytest.approx(0.95, rel=1e-9)
+    assert result.min_return == pytest.approx(abs(1 + 0.95 * np.exp(-1j * np.radians(175))), rel=1e-9)
+    assert result.min_return == pytest.approx(0.0986, abs=1e-4)
+
+
+def test_return_difference_of_a_known_loop():
+    frequency, gain = probe_case("loop_drive")
+    expected = np.abs(1 + loop_expected(frequency)).min()
+    assert phase_margin(frequency, gain).min_return == pytest.approx(expected, rel=1e-5)
 
 
 def test_gain_at_interpolates_in_log_frequency():

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Shortest benches at the corner crossings."""
+
+import argparse
+import datetime
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from robdrv import spicerun  # noqa: E402
+
+ROOT = spicerun.ROOT
+CELLS = ["robdrv_unit", "robdrv_input", "robdrv_core", "robdrv_follower", "robdrv_bias", "robdrv_gmref"]
+
+# Each crossing takes the process, supply and temperature of one end of the
+# ranges and the passives of another, which no locked corner does.
+CROSSINGS = {
+    "ss_cold_high_supply": dict(process="ss", vdd=1.32, temp=-40, res="bcs", cap="wcs",
+                                about="ss, -40 C, 1.32 V"),
+    "ff_hot_low_supply": dict(process="ff", vdd=1.08, temp=105, res="bcs", cap="bcs",
+                              about="ff, 105 C, 1.08 V"),
+    "ss_cold_high_res": dict(process="ss", vdd=1.08, temp=-40, res="wcs", cap="wcs",
+                             about="ss, -40 C, 1.08 V, high resistors"),
+    "ff_cold_high_rc": dict(process="ff", vdd=1.32, temp=-40, res="wcs", cap="wcs",
+                            about="ff, -40 C, 1.32 V, high resistors and capacitors"),
+}
+
+# bench, its post script, and the figures judged here against the specification's limits
+BENCHES = {
+    "ac": (None, {"gain_db": (12, None), "f_low_mhz": (None, 40), "f_high_mhz": (1000, None)}),
+    "stability": ("benches/stability_post.py", {"pm_main_deg": (45, None), "pm_input_deg": (45, None),
+                                                "pm_load_deg": (45, None)}),
+    "startup": ("benches/startup_post.py", {"settle_us": (None, 5)}),
+}
+
+
+def header(corner):
+    """Model, temperature and supply lines of one crossing."""
+    models = spicerun.pdk_root() / spicerun.MODELS
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib res_{corner['res']}",
+        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        ".option method=gear reltol=1e-4",
+    ])
+
+
+def deck(bench, corner, core):
+    """The bench deck with the crossing's header and every cell in place of the top-level include."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    cells = [f".include {ROOT / 'cells' / (name + '.sp')}" for name in CELLS if not (core and name == "robdrv_core")]
+    if core:
+        cells.append(f".include {core}")
+    include = f".include $ROOT/cells/robdrv.sp"
+    if include not in body:
+        raise SystemExit(f"crossings: {bench}.sp does not include the top level as expected")
+    body = body.replace(include, "\n".join(cells + [f".include {ROOT / 'cells' / 'robdrv.sp'}"]))
+    return f"{title}\n{header(corner)}\n{body.replace('$ROOT', str(ROOT))}"
+
+
+def run_bench(folder, bench, corner, core):
+    """Run one bench at one crossing and return its figures."""
+    post, _ = BENCHES[bench]
+    values = spicerun.run_deck(folder, deck(bench, corner, core))
+    if post:
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(corner["vdd"]),
+                           SIGNOFF_TEMP=str(corner["temp"]))
+        result = subprocess.run([sys.executable, str(ROOT / post)], cwd=ROOT, env=environment,
+                                capture_output=True, text=True)
+        (folder / "post.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise spicerun.SimulationError(f"{post} failed in {folder} (see post.log)")
+        for line in result.stdout.splitlines():
+            match = spicerun.FIGURE.match(line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def verdict(value, low, high):
+    if low is not None and value < low:
+        return "not met"
+    if high is not None and value > high:
+        return "not met"
+    return "met"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="doc/crossings.rst")
+    parser.add_argument("--workdir", default="build/crossings")
+    parser.add_argument("--core", help="extracted core netlist to use in place of the schematic")
+    args = parser.parse_args()
+    core = Path(args.core).resolve() if args.core else None
+    if core and not core.is_file():
+        raise SystemExit(f"crossings: no core netlist {core}")
+
+    # run every bench at every crossing
+    rows = []
+    failed = 0
+    for name, corner in CROSSINGS.items():
+        for bench, (_, limits) in BENCHES.items():
+            print(f"crossings: {bench} at {corner['about']}", flush=True)
+            values = run_bench(Path(args.workdir) / name / bench, bench, corner, core)
+            for figure, (low, high) in limits.items():
+                if figure not in values:
+                    raise SystemExit(f"crossings: {bench} printed no {figure} at {name}")
+                state = verdict(values[figure], low, high)
+                failed += state != "met"
+                limit = f"at least {low}" if low is not None else f"at most {high}"
+                rows.append([corner["about"], bench, figure, f"{values[figure]:.4g}", limit, state])
+            if "iref_ua" in values:
+                rows.append([corner["about"], bench, "iref_ua", f"{values['iref_ua']:.4g}", "", "printed"])
+
+    # write the table
+    source = f"the extracted core ({core.name})" if core else "the schematic"
+    lines = [
+        ".. generated by scripts/crossings.py (make crossings); do not edit",
+        "",
+        f"Run on {datetime.date.today().isoformat()} in ngspice on {source}, outside CI.",
+        "",
+        ".. csv-table::",
+        '   :header: "crossing", "bench", "figure", "value", "limit", "state"',
+        "",
+    ]
+    lines += ["   " + ", ".join(f'"{cell}"' for cell in row) for row in rows]
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"crossings: wrote {args.out}, {failed} figures not met")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
