@@ -3,8 +3,13 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone twotone loadbenefit stability compression startup
+# make MORE_BENCHES="name ..." adds benches to the typical run
+BENCHES += $(MORE_BENCHES)
+TYPICAL := build/typical
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all setup typical test check signoff unit-sweep floor
+.PHONY: all setup typical test check signoff layout layout-png unit-sweep floor
 
 all: typical
 
@@ -17,10 +22,17 @@ setup: .venv/.done
 	touch $@
 
 # every bench at the typical corner, one table
+# signoff sim exits 1 for a missed row as well as for a failed run, so each
+# bench's exit status is kept in $(TYPICAL) and the table script tells the two
+# apart. It fails only for a bench that could not run.
 typical: setup
+	@mkdir -p $(TYPICAL)
 	@for bench in $(BENCHES); do \
 		echo "typical: $$bench"; \
-		signoff sim signoff/robdrv.toml $$bench --corner tt --samples 0 || exit 1; \
+		rm -f $(TYPICAL)/$$bench.status; \
+		touch $(TYPICAL)/$$bench.start; \
+		signoff sim signoff/robdrv.toml $$bench --corner tt --samples 0; \
+		echo $$? > $(TYPICAL)/$$bench.status; \
 	done
 	$(PYTHON) scripts/typical_table.py $(BENCHES)
 
@@ -30,7 +42,7 @@ test: setup
 # measurement tests, then every configuration in signoff/
 check: test signoff
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
@@ -38,9 +50,44 @@ signoff: setup
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
+# drawn core, rebuilt from its script every time
+layout:
+	$(KLAYOUT) layout/robdrv_core.py
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(KLAYOUT) layout/png.py
+
 # records outside CI
 unit-sweep: setup
 	$(PYTHON) scripts/unit_sweep.py
 
 floor: setup
 	$(PYTHON) scripts/numerical_floor.py
+
+# load_benefit attempts and the IMD3 split, written to doc/loadbenefit
+.PHONY: loadbenefit-attempt1 loadbenefit-attempt2 loadbenefit-attempt3 loadbenefit-split
+
+loadbenefit-attempt1: setup
+	$(PYTHON) scripts/loadbenefit_study.py attempt1
+
+loadbenefit-attempt2: setup
+	$(PYTHON) scripts/loadbenefit_study.py attempt2
+
+loadbenefit-attempt3: setup
+	$(PYTHON) scripts/loadbenefit_study.py attempt3
+
+loadbenefit-split: setup
+	$(PYTHON) scripts/imd3_split.py
+
+# shortest benches at the corner crossings, the reference over the corners, the OUT2 impedances
+.PHONY: crossings reference-sweep out2-impedance
+
+crossings: setup
+	$(PYTHON) scripts/crossings.py
+
+reference-sweep: setup
+	$(PYTHON) scripts/reference_sweep.py
+
+out2-impedance: setup
+	$(PYTHON) scripts/out2_impedance.py

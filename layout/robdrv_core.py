@@ -1,0 +1,413 @@
+# robdrv core layout
+
+import math
+import os
+import sys
+
+import pya
+
+# Counts and sizes, equal to the core's schematic
+N2 = 30
+NL = 1
+NMOS = {"w": 5.0, "l": 0.2, "ng": 2}
+PMOS = {"w": 11.0, "l": 0.2, "ng": 2}
+CAP = {"w": 18.0, "l": 18.0}
+R_F2 = {"w": 12.0, "l": 8.5, "b": 0}
+R_FC = {"w": 6.0, "l": 7.4, "b": 0}
+R_B2 = {"w": 0.5, "l": 12.0, "b": 0}
+R_BL = {"w": 0.5, "l": 60.0, "b": 5}
+
+OUTPUT = "build/layout/robdrv_core.gds"
+
+# Kit rules used here (um)
+GRID = 0.005
+CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.18, 0.07
+VIA, VIA_SPACE, VIA_ENCLOSURE = 0.19, 0.22, 0.05
+TOPVIA, M5_TOPVIA_ENCLOSURE = 0.42, 0.1
+TM1_WIDTH, TM1_SPACE = 1.64, 1.64
+WIDE_SPACE = 0.6  # Metal5 beside a plate, and TopMetal1 to another MIM
+
+# Floorplan (um)
+BAR = 2 * CONT_ENCLOSURE + CONT  # poly bar joining a unit's two fingers
+RAIL_GAP, RAIL = 0.95, 1.2  # rails in Metal1 and Metal2, each row's whole supply current
+OUT2_GAP, OUT2_WIDTH = 0.25, 0.7
+PMOS_GAP = 0.2
+LOAD_PAD = 0.3  # load drain via pads, this far into the gap between the rows
+SIDE = 2.5  # rails past the row ends, with the X risers
+SLOT = CAP["w"] + 2 * 0.6 + WIDE_SPACE  # one Metal5 plate and its space
+BRIDGE = 4.0
+XP_RISER = 12.0  # under the inner capacitor column on each side
+GL_RISER = 3.5  # TopMetal1 spacing from the GLP riser at the centre
+BIAS_ROWS = 4  # slots above the load capacitors, for R_bL of 61 um
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("robdrv_core")
+
+
+def stop(message):
+    print(f"layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def label(text, metal, x, y):
+    top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    """As many square cuts as fit in a box, centred."""
+    columns = max(1, int((x2 - x1 + space) // (size + space) + 1e-6))
+    rows = max(1, int((y2 - y1 + space) // (size + space) + 1e-6))
+    left = (x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2
+    bottom = (y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = snap(left + column * (size + space))
+            y = snap(bottom + row * (size + space))
+            rect(layer, x, y, x + size, y + size)
+
+
+def vias(layer, x1, y1, x2, y2):
+    """Via1 or Via2 cuts in a box that both metals cover."""
+    e = VIA_ENCLOSURE
+    cuts(layer, x1 + e, y1 + e, x2 - e, y2 - e, VIA, VIA_SPACE)
+
+
+def stack(x, y, low, high):
+    """One via at each level from METALS[low] up to METALS[high], on pads."""
+    for level in range(low, high + 1):
+        metal, half = METALS[level], 0.2
+        if metal == "Metal1":
+            half = 0.15
+        elif metal == "Metal5" and level < high:
+            half = TOPVIA / 2 + M5_TOPVIA_ENCLOSURE
+        elif metal == "TopMetal1":
+            half = TM1_WIDTH / 2
+        rect(metal, x - half, y - half, x + half, y + half)
+    for level in range(low, high):
+        size = TOPVIA if VIAS[level] == "TopVia1" else VIA
+        rect(VIAS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, **params):
+    values = {key: f"{value:g}u" if key in ("w", "l") else str(value) for key, value in params.items()}
+    cell = layout.create_cell(name, "SG13_dev", values)
+    if cell is None:
+        stop(f"PCell {name} not found; set KLAYOUT_PATH to the kit's klayout folder")
+    return cell
+
+
+def place(cell, x, y, rotation=0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
+
+
+def boxes(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    dbu = layout.dbu
+    return sorted((p.bbox().left * dbu, p.bbox().bottom * dbu, p.bbox().right * dbu, p.bbox().top * dbu) for p in region.each())
+
+
+class Device:
+    """Where a MOS PCell puts its source and drain metal, its fingers and its active."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.strips = [(x1, x2) for x1, _, x2, _ in boxes(cell, "Metal1")]
+        poly = boxes(cell, "GatPoly")
+        self.gates = [(x1, x2) for x1, _, x2, _ in poly]
+        self.endcap = -poly[0][1]
+        _, _, self.width, self.height = boxes(cell, "Activ")[-1]
+        self.pitch = self.strips[-1][0] - self.strips[0][0]
+
+
+# check the ranges that the floorplan covers
+if not (20 <= N2 <= 40 and 1 <= NL <= 4):
+    stop(f"N2 = {N2} and NL = {NL} are outside 20 to 40 and 1 to 4")
+if NMOS["ng"] != 2 or PMOS["ng"] != 2:
+    stop("the unit is drawn with two fingers, one drain between two sources")
+print(f"layout: robdrv_core with N2 = {N2}, NL = {NL}")
+
+# create each PCell variant once
+nmos = Device(pcell("nmos", **NMOS))
+pmos = Device(pcell("pmos", **PMOS))
+cap = pcell("cmim", **CAP)
+r_f2 = pcell("rppd", **R_F2)
+r_fc = pcell("rppd", **R_FC)
+r_b2 = pcell("rppd", **R_B2)
+r_bl = pcell("rppd", **R_BL)
+if nmos.strips != pmos.strips or nmos.gates != pmos.gates:
+    stop("the NMOS and PMOS units need the same columns to share one row plan")
+
+# plan the rows with the load units about x = 0; an odd N2 puts its extra unit on the right
+left = N2 // 2
+kinds = ["dummy"] + ["stage2"] * left + ["load"] * NL + ["stage2"] * (N2 - left) + ["dummy"]
+loads = [i for i, kind in enumerate(kinds) if kind == "load"]
+pitch = nmos.pitch
+row_width = (len(kinds) - 1) * pitch + nmos.width
+x0 = snap(-sum(nmos.strips[1]) / 2 - pitch * (loads[0] + loads[-1]) / 2)
+x_end = x0 + row_width
+unit_x = [x0 + i * pitch for i in range(len(kinds))]
+inner_left, inner_right = loads[0] - 1, loads[-1] + 1
+
+# stack the heights: NMOS active from 0, OUT2, PMOS active, with gate wires and rails outside
+wn, wp = nmos.height, pmos.height
+gate_n = -nmos.endcap - 0.05 - BAR / 2
+out2_bottom = wn + OUT2_GAP
+out2_top = out2_bottom + OUT2_WIDTH
+out2_y = (out2_bottom + out2_top) / 2
+yp = out2_top + PMOS_GAP
+yt = yp + wp
+gate_p = yt + pmos.endcap + 0.05 + BAR / 2
+vss_top = -RAIL_GAP
+vss_bottom = vss_top - RAIL
+vdd_bottom = yt + RAIL_GAP
+vdd_top = vdd_bottom + RAIL
+
+
+def drain(i):
+    x1, x2 = nmos.strips[1]
+    return unit_x[i] + (x1 + x2) / 2
+
+
+def gate_bar(i, y, toward):
+    """Poly bar across the unit's two fingers, its contacts and Metal1 pad; toward is +1 where the active is above."""
+    x1 = unit_x[i] + nmos.gates[0][0]
+    x2 = unit_x[i] + nmos.gates[-1][1]
+    rect("GatPoly", x1, y - toward * BAR / 2, x2, y + toward * (BAR / 2 + 0.05))
+    count = int((x2 - x1 - 2 * CONT_ENCLOSURE + CONT_SPACE) // (CONT + CONT_SPACE))
+    span = count * CONT + (count - 1) * CONT_SPACE
+    start = (x1 + x2) / 2 - span / 2
+    for n in range(count):
+        cx = start + n * (CONT + CONT_SPACE)
+        rect("Cont", cx, y - CONT / 2, cx + CONT, y + CONT / 2)
+    rect("Metal1", start - 0.05, y - toward * (BAR / 2 + 0.04), start + span + 0.05, y + toward * (BAR / 2 + 0.02))
+
+
+# draw the two rows, one unit at a time
+for i, kind in enumerate(kinds):
+    x = unit_x[i]
+    place(nmos.cell, x, 0)
+    place(pmos.cell, x, yp)
+    d1, d2 = x + nmos.strips[1][0], x + nmos.strips[1][1]
+
+    # sources to the rails
+    for s1, s2 in (nmos.strips[0], nmos.strips[2]):
+        rect("Metal1", x + s1, vss_top, x + s2, 0)
+        rect("Metal1", x + s1, yt, x + s2, vdd_bottom)
+
+    # gates
+    gate_bar(i, gate_n, 1)
+    gate_bar(i, gate_p, -1)
+    if kind != "dummy":
+        stack(drain(i), gate_n, 0, 1)
+        stack(drain(i), gate_p, 0, 1)
+
+    # drains
+    if kind == "stage2":
+        rect("Metal1", d1, wn, d2, out2_bottom)
+        rect("Metal1", d1, out2_top, d2, yp)
+    elif kind == "dummy":
+        # tie gate and drain to the source rail
+        rect("Metal1", d1, vss_top, d2, 0)
+        rect("Metal1", d1, yt, d2, vdd_bottom)
+
+# join the load drains to LOAD on Metal2, each through its own via
+load_n = wn + LOAD_PAD
+load_p = yp - LOAD_PAD
+for i in loads:
+    d1, d2 = unit_x[i] + nmos.strips[1][0], unit_x[i] + nmos.strips[1][1]
+    rect("Metal1", d1, wn, d2, load_n)
+    stack(drain(i), load_n, 0, 1)
+    rect("Metal1", d1, load_p, d2, yp)
+    stack(drain(i), load_p, 0, 1)
+rect("Metal2", drain(loads[0]) - 0.2, load_n - 0.2, drain(loads[-1]) + 0.2, load_p + 0.2)
+label("LOAD", "Metal2", drain(loads[0]), out2_y)
+
+# draw the rails over their substrate and well taps
+for bottom, top_edge in ((vss_bottom, vss_top), (vdd_bottom, vdd_top)):
+    middle = (bottom + top_edge) / 2
+    rect("Metal1", x0 - SIDE, bottom, x_end + SIDE, top_edge)
+    rect("Metal2", x0 - SIDE, bottom, x_end + SIDE, top_edge)
+    vias("Via1", x0 - SIDE, bottom, x_end + SIDE, top_edge)
+    rect("Activ", x0 - SIDE + 0.2, middle - 0.3, x_end + SIDE - 0.2, middle + 0.3)
+    cuts("Cont", x0 - SIDE + 0.3, middle - 0.08, x_end + SIDE - 0.3, middle + 0.08, CONT, CONT_SPACE + 0.02)
+tap_y = (vss_bottom + vss_top) / 2
+rect("pSD", x0 - SIDE + 0.1, tap_y - 0.4, x_end + SIDE - 0.1, tap_y + 0.4)
+rect("NWell", x0 - SIDE - 0.3, yp - 0.31, x_end + SIDE + 0.3, vdd_top + 0.3)
+label("VSS", "Metal1", x0 - SIDE + 0.5, tap_y)
+label("VDD", "Metal1", x0 - SIDE + 0.5, (vdd_bottom + vdd_top) / 2)
+
+# run X and XP on Metal2 beside the gate bars, with GL and GLP between them at the load
+for y in (gate_n, gate_p):
+    rect("Metal2", x0 - SIDE + 0.3, y - 0.25, drain(inner_left) + 0.3, y + 0.25)
+    rect("Metal2", drain(inner_right) - 0.3, y - 0.25, x_end + SIDE - 0.3, y + 0.25)
+    rect("Metal2", drain(loads[0]) - 0.3, y - 0.25, drain(loads[-1]) + 0.3, y + 0.25)
+
+# run OUT2 on Metal1 between the rows, over the load on Metal3, and on to R_F2
+f2_x = x_end + SIDE + 1.3 + 0.61
+rect("Metal1", drain(1) - 0.3, out2_bottom, drain(inner_left) + 0.3, out2_top)
+rect("Metal1", drain(inner_right) - 0.3, out2_bottom, f2_x - 0.2, out2_top)
+for i in (inner_left, inner_right):
+    stack(drain(i), out2_y, 0, 2)
+rect("Metal3", drain(inner_left) - 0.2, out2_y - 0.25, drain(inner_right) + 0.2, out2_y + 0.25)
+label("OUT2", "Metal1", x_end + 1.0, out2_y)
+
+# plan the capacitor array: a stage 2 block on each side, load capacitors and bias resistors in the centre column
+rows = NL + BIAS_ROWS
+per_side = [left, N2 - left]
+side_columns = math.ceil(max(per_side) / rows)
+if min(per_side) < (NL + 1) * side_columns:
+    stop("the X and XP joints need a full capacitor row above the load capacitors")
+# keep the plates a wide space above the Metal5 landings of the gate risers
+y_slot0 = snap(math.ceil((gate_p + TOPVIA / 2 + M5_TOPVIA_ENCLOSURE + WIDE_SPACE - 0.3) / 0.1) * 0.1)
+plate_bottom = y_slot0 + 0.3
+# keep the jumpers to the bottom plates a TopMetal1 space below the top plates
+jump_y = snap(y_slot0 + 0.9 + 0.18 - TM1_SPACE - TM1_WIDTH / 2 - 0.02)
+
+
+def slot(side, column, row):
+    """Lower left corner of a slot; side -1 left, +1 right, 0 centre; column 0 beside the centre."""
+    x = -SLOT / 2 if side == 0 else (SLOT / 2 + column * SLOT if side > 0 else -SLOT / 2 - (column + 1) * SLOT)
+    return x, y_slot0 + row * SLOT
+
+
+def bridges(x, y, right, up):
+    """Metal5 and TopMetal1 joints to the slot on the right or above."""
+    half = BRIDGE / 2
+    for metal, reach in (("Metal5", 0.8), ("TopMetal1", 1.58)):
+        if right:
+            rect(metal, x + SLOT - reach, y + SLOT / 2 - half, x + SLOT + reach, y + SLOT / 2 + half)
+        if up:
+            rect(metal, x + SLOT / 2 - half, y + SLOT - reach, x + SLOT / 2 + half, y + SLOT + reach)
+
+
+# fill each side row by row from the centre outwards, and join the plates
+filled = {(side, n % side_columns, n // side_columns) for side, count in ((-1, per_side[0]), (1, per_side[1])) for n in range(count)}
+filled |= {(0, 0, row) for row in range(NL)}
+for side, column, row in sorted(filled):
+    x, y = slot(side, column, row)
+    place(cap, x + 0.9, y + 0.9)
+    right = side != 0 and (side, column + side, row) in filled
+    bridges(x, y, right, (side, column, row + 1) in filled)
+
+# join X and XP across the centre column above the load capacitors
+y_cross = y_slot0 + NL * SLOT
+rect("Metal5", -SLOT / 2 - 1.3, y_cross + 0.3, SLOT / 2 + 1.3, y_cross + 2.3)
+rect("TopMetal1", -SLOT / 2 - 2.08, y_cross + 1.08, SLOT / 2 + 2.08, y_cross + 3.08)
+
+# raise XP from the gate wire to the top plates on each side
+for x in (-XP_RISER, XP_RISER):
+    stack(x, gate_p, 1, 5)
+    rect("TopMetal1", x - TM1_WIDTH / 2, gate_p, x + TM1_WIDTH / 2, y_slot0 + 2.5)
+
+
+def plate_tab(x):
+    """x moved outwards until a Metal5 tab there lies on one plate, clear of the gaps between slots."""
+    while min(abs(abs(x) - (SLOT / 2 + k * SLOT)) for k in range(8)) < 0.8:
+        x += math.copysign(0.4, x)
+    return x
+
+
+def jumper(x_riser, x_plate):
+    """Join a riser's Metal5 island to a bottom plate in TopMetal1 only.
+
+    The bottom plates have about 370 times the gate area of X and of GL. Joined below TopMetal1 they
+    would charge those gates while Metal5 is etched (Ant.b), so each plate is reached from a Metal5 tab.
+    """
+    half = TM1_WIDTH / 2
+    rect("TopMetal1", min(x_riser, x_plate) - half, jump_y - half, max(x_riser, x_plate) + half, jump_y + half)
+    stack(x_plate, jump_y, 4, 5)
+    rect("Metal5", x_plate - 0.31, jump_y, x_plate + 0.31, plate_bottom + 0.5)
+
+
+# raise X at the row ends from the gate wire, and jump to the bottom plates outside the row
+for x, out in ((x0 - 1.6, -1), (x_end + 1.6, 1)):
+    stack(x, gate_n, 1, 2)
+    rect("Metal3", x - 0.4, gate_n - 0.2, x + 0.4, jump_y + 0.2)
+    rect("Metal3", x, jump_y - 0.2, x + out * 1.5, jump_y + 0.2)
+    stack(x + out * 1.5, jump_y, 2, 5)
+    jumper(x + out * 1.5, plate_tab(x + out * 4.5))
+label("X", "Metal3", x0 - 1.6, out2_y)
+
+# raise GLP from the load PMOS gates to the load capacitor's top plate
+stack(0, gate_p, 1, 5)
+rect("TopMetal1", -TM1_WIDTH / 2, gate_p, TM1_WIDTH / 2, y_slot0 + 2.5)
+
+# raise GL from the load NMOS gates to the load capacitor's bottom plate, and take it down to R_FC
+y_gl = vss_bottom - 0.55
+stack(0, gate_n, 1, 2)
+rect("Metal3", -0.2, gate_n - 0.2, GL_RISER + 0.2, gate_n + 0.2)
+stack(GL_RISER, gate_n, 2, 3)
+rect("Metal4", GL_RISER - 0.2, gate_n, GL_RISER + 0.2, jump_y)
+stack(GL_RISER, jump_y, 3, 5)
+jumper(GL_RISER, GL_RISER + 3.0)
+rect("Metal3", -0.25, y_gl - 0.25, 0.25, gate_n)
+
+# place R_FC left of the rows, GL at its lower head and LF at its upper head
+fc_x = x0 - SIDE - 1.3 - R_FC["w"] - 0.2
+fc_y = y_gl + 0.28
+place(r_fc, fc_x, fc_y)
+head = (fc_x + 0.02, fc_y - 0.43, fc_x + R_FC["w"] - 0.02, fc_y - 0.13)
+rect("Metal2", *head)
+vias("Via1", *head)
+vias("Via2", *head)
+rect("Metal3", fc_x + 0.02, y_gl - 0.25, 0.25, y_gl + 0.25)
+label("LF", "Metal1", fc_x + R_FC["w"] / 2, fc_y + R_FC["l"] + 0.28)
+
+# place R_F2 right of the rows, turned so that OUT2 meets its left head and XF is its right head
+place(r_f2, f2_x, out2_y + R_F2["w"] / 2, 3)
+label("XF", "Metal1", f2_x + R_F2["l"] + 0.28, out2_y)
+
+# place the bias resistors in the centre column, heads down
+bias_y = y_cross + 3.49
+bl_x, b2_x, vbp_x = -2.0, 4.0, 3.0
+place(r_bl, bl_x, bias_y)
+place(r_b2, b2_x, bias_y)
+head_y = bias_y - 0.28
+b2_top = bias_y + R_B2["l"] + 0.28
+
+# join R_b2's lower head to XP at the TopMetal1 joint
+stack(b2_x + 0.25, head_y, 0, 5)
+rect("TopMetal1", b2_x + 0.25 - TM1_WIDTH / 2, y_cross + 1.08, b2_x + 0.25 + TM1_WIDTH / 2, head_y)
+
+# take R_bL's left head to GLP on Metal3, down the centre column
+stack(bl_x + 0.25, head_y, 0, 2)
+rect("Metal3", bl_x + 0.05, gate_p - 0.2, bl_x + 0.45, head_y)
+rect("Metal3", bl_x + 0.05, gate_p - 0.2, 0.2, gate_p + 0.2)
+
+# join R_bL's right head and R_b2's upper head to VBP, which leaves at the array's upper edge
+array_top = y_slot0 + rows * SLOT
+stack(bl_x + 3.65, head_y, 0, 1)
+stack(b2_x + 0.25, b2_top, 0, 1)
+rect("Metal2", bl_x + 3.45, head_y - 0.2, vbp_x + 0.2, head_y + 0.2)
+rect("Metal2", vbp_x - 0.2, b2_top - 0.2, b2_x + 0.45, b2_top + 0.2)
+rect("Metal2", vbp_x - 0.2, head_y - 0.2, vbp_x + 0.2, array_top)
+label("VBP", "Metal2", vbp_x, array_top - 0.5)
+
+# move the origin to the lower left corner and write the GDS
+box = top.bbox()
+top.transform(pya.Trans(-box.left, -box.bottom))
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+size = top.dbbox()
+print(f"layout: wrote {OUTPUT}, {size.width():.1f} x {size.height():.1f} um")
