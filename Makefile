@@ -81,13 +81,17 @@ loadbenefit-split: setup
 	$(PYTHON) scripts/imd3_split.py
 
 # shortest benches at the corner crossings, the reference over the corners, the OUT2 impedances
-.PHONY: crossings reference-sweep out2-impedance
+.PHONY: crossings reference-sweep out2-impedance extracted-core
 
-crossings: setup
-	$(PYTHON) scripts/crossings.py
+crossings: setup extracted-core
+	$(PYTHON) scripts/crossings.py --core build/extracted/robdrv_core.spice
 
 reference-sweep: setup
 	$(PYTHON) scripts/reference_sweep.py
 
-out2-impedance: setup
-	$(PYTHON) scripts/out2_impedance.py
+out2-impedance: setup extracted-core
+	$(PYTHON) scripts/out2_impedance.py --core build/extracted/robdrv_core.spice
+
+# capacitance-only extraction of the drawn core, as the driver benches simulate it
+extracted-core: layout
+	signoff extract signoff/robdrv_core.toml robdrv_core
