@@ -3,6 +3,8 @@
 .subckt robdrv_core VDD VSS X XF OUT2 LOAD LF VBP
 
 * shunt feedback
+* R_F2: 190 ohm in ngspice at tt (170 at bcs, 211 at wcs), x = N2 g_u R_F2 near 9.
+* 12u wide so that its two contact heads are 3% of the value.
 xrf2 OUT2 XF VSS rppd w=12e-6 l=8.5e-6 b=0
 
 * stage 2, N2 = 30 units
@@ -38,6 +40,8 @@ xs2u29 VDD VSS X XP OUT2 robdrv_unit
 xs2u30 VDD VSS X XP OUT2 robdrv_unit
 
 * stage 2 PMOS coupling and bias, one unit share each
+* C_c: 0.49 pF a unit, about ten PMOS gates with Miller, so XP follows X at 0.92.
+* R_b2: 6.2 kohm, a thirtieth of the load's R_bL, corner 1.8 MHz.
 xcc2u1 XP X cap_cmim w=18e-6 l=18e-6
 xcc2u2 XP X cap_cmim w=18e-6 l=18e-6
 xcc2u3 XP X cap_cmim w=18e-6 l=18e-6
@@ -71,11 +75,14 @@ xcc2u30 XP X cap_cmim w=18e-6 l=18e-6
 xrb2 VBP XP VSS rppd w=0.5e-6 l=12e-6 b=0
 
 * active load, NL = 1 unit
+* One unit, k = 1/30. Every larger k made IMD3 worse at the slow points (design notes).
 xldu1 VDD VSS GL GLP LOAD robdrv_unit
+* the unit's C_c and R_b, as for stage 2: 185 kohm in six bars of 60u, corner 1.8 MHz
 xccl1 GLP GL cap_cmim w=18e-6 l=18e-6
 xrbl VBP GLP VSS rppd w=0.5e-6 l=60e-6 b=5
 
 * load feedback
+* R_FC: 332 ohm at tt against one unit gate keeps its pole near 10 GHz, heads 4%
 xrfc LF GL VSS rppd w=6e-6 l=7.4e-6 b=0
 
 .ends robdrv_core
