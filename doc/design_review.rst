@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second set of cases
-was raised from the plan and the specification afterwards. Each finding below
-keeps its failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. Rows marked *later* belong to a part that is not
-built yet and stand on the pending list (``signoff/pending``).
+The plan was reviewed before any circuit existed, and again after the first
+cut, when every unit was made current-defined from a constant-g_m reference.
+Each finding below keeps its failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. A row marked *later* belongs to
+a part that is not built yet and stands on the pending list
+(``signoff/pending``). Figures come from the driver with the core extracted
+unless a row says schematic.
 
 Findings of the first review
 ----------------------------
@@ -23,25 +25,25 @@ Findings of the first review
      - At tt with the unit at L = 0.4 um, f_T,u near 6 GHz puts the node X
        pole near 0.8 GHz and band_high fails.
      - high
-     - L is chosen from the unit sweep with f_T,u of 10 GHz or more at tt
-       (L = 0.2 um, 10.4 GHz). Stage 1 has twice the units of stage 2.
+     - The unit keeps L = 0.2 um (f_T,u 10.4 GHz at tt in the unit sweep of
+       the self-biased unit). The upper edge is 1.99 GHz or more at every
+       locked corner.
      - ``make unit-sweep`` (doc/unit_sweep.rst) and the ac bench's band_high
        row at every corner.
    * - DR2
-     - At ss_cold the unit keeps about half its g_u and the gain falls to
-       8.5 to 11.5 dB.
+     - At ss_cold the self-biased unit keeps about half its g_u and the gain
+       falls to 8.5 to 11.5 dB.
      - high
-     - No length keeps 0.65 of the typical g_u at ss_cold (best 0.59 at
-       0.5 um, 0.38 at the chosen 0.2 um). The gain is held by N1/N2 = 2 and a
-       high R_F2 loop gain instead. The margin at ss_cold is 0.2 dB, not the
-       1 dB that was asked for.
-     - The unit sweep, and the gain and function rows at ss_cold.
+     - Every unit is current-defined from the g_m reference, so g_u no longer
+       collapses at ss_cold. The gain is 14.0 dB at ss_cold, 2 dB over the
+       limit, and 14.7 dB or more at the crossings.
+     - The gain and function rows at every corner, and ``make crossings``.
    * - DR3
      - With k = 1/3 and A2 = 1.8, k A2^3 = 1.85 and the null is lost. A2
        moves with g_u R_F2 over the corners.
      - high
-     - k and R_F2 were chosen by simulation (see the design notes). The ac
-       bench prints ``a2`` and ``ka23`` at every corner.
+     - g_u now tracks 1/R_S, so A2 moves only from 3.90 (ss_cold) to 4.86
+       (ff_cold). The ac bench prints ``a2`` and ``ka23`` at every corner.
      - The ac bench, and the imd3 and load_benefit rows.
    * - DR4
      - A model fitted to HD3 misjudges IMD3 by 3.6 dB or more near the
@@ -54,15 +56,18 @@ Findings of the first review
      - The R_F2 loop gain is near 1, so a margin could be taken at a stray
        crossing near 1 MHz.
      - medium
-     - The stability bench takes the margin at the highest-frequency unity
-       crossing and prints the loop gain at 500 MHz beside it.
-     - The pm_main row and ``loop_main_500m``.
+     - The stability bench takes the worst margin over every downward unity
+       crossing, and prints min abs(1 + T) and the loop gain at 500 MHz
+       beside it. The R_F2 loop has one crossing, near 1.2 GHz.
+     - The pm_main row, ``min_return_main`` and ``loop_main_500m``;
+       tests/test_loop.py.
    * - DR6
      - At ss and 1.32 V the follower and stage 1 leave no room for a 3 dB
        improvement from the load.
      - medium
-     - The follower alone reads -60 to -68 dBc at 100 mV per tone at tt and ss (schematic, loadbenefit bench), well below
-       the driver. The loadbenefit bench prints it with the no-load gain and
+     - The follower alone reads about -61 to -68 dBc at 100 mV per tone at
+       the four slow points, 10 dB or more below the driver without the load
+       (loadbenefit bench). The bench prints it with the no-load gain and
        peaking.
      - The loadbenefit bench (``imd3_follower_dbc``, ``gain_noload_db``,
        ``peaking_noload_db``).
@@ -70,9 +75,9 @@ Findings of the first review
      - At ss_cold and 200 mV output the load's gates leave class A before
        stage 2 does.
      - medium
-     - The compression and two-tone benches were run at ss_cold on the chosen
-       unit (design notes).
-     - The p1db and imd3 rows at ss_cold.
+     - The twotone bench prints the gate swings over the pair overdrive
+       (DR13). Compression is 330 mV at ss_cold.
+     - The p1db and imd3 rows at every corner.
    * - DR8
      - Planted circuit faults that no row fails (R_F2 with length and width
        exchanged, a quarter sink current).
@@ -84,8 +89,10 @@ Findings of the first review
      - A layout fault aimed at lvs in a configuration of kind models, which
        has no lvs check.
      - medium
-     - *later*: the drawn core gets its own configuration of kind analog.
-     - That configuration's drc, lvs and faults checks (pending).
+     - The drawn core has its own configuration of kind analog,
+       ``signoff/robdrv_core.toml``, with DRC, LVS and the planted
+       drain-contact fault.
+     - That configuration's drc, lvs and faults checks.
    * - DR10
      - About 250 two-tone transients take 55 to 103 minutes on two cores.
      - medium
@@ -95,13 +102,13 @@ Findings of the first review
    * - DR11
      - The active load's own loop through R_FC has a gain near 3.
      - medium
-     - The core has an LF port and the stability bench probes that loop. With
-       one load unit its loop gain peaks at 0.2 to 0.3, so it cannot
+     - The core has an LF port and the stability bench probes that loop.
+       With one load unit its loop gain peaks at 0.11 to 0.12, so it cannot
        oscillate.
-     - The pm_load row.
+     - The pm_load row and ``min_return_load``.
 
-Cases of the second review
---------------------------
+Cases raised after the first review
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -116,15 +123,77 @@ Cases of the second review
      - With k near 1/6 and x near 12, k A2^3 is far past balance and the load
        makes IMD3 about 20 dB worse.
      - high
-     - Held in simulation. Across k from 1/30 to 1/10 and x from 4 to 12 the
-       load improved IMD3 only at ss, 1.08 V, -40 C, and made it worse at the
-       other three load_benefit points. The first cut uses k = 1/30. The row
-       is still open.
-     - The load_benefit row (pending, with its figure).
+     - Held in simulation. On the current-defined units the load makes IMD3
+       worse at all four slow points for every k from 1/30 to 4/30, with or
+       without a tracking gate divider and with a longer L (design notes,
+       three attempts). The product keeps k = 1/30. The row stays open.
+     - The load_benefit row (pending, with its figure) and the three attempt
+       targets.
    * - 2
      - The level search reset the circuit, so each transient drew new
        mismatch and IMD3 was not taken at 100 mV.
      - high
      - The sources are changed by ``alter`` without ``reset``, and the bench
        fails when a final tone is more than 1% from 100 mV.
-     - ``tests/test_levelsearch.py`` and every twotone and loadbenefit run.
+     - tests/test_levelsearch.py and every twotone and loadbenefit run.
+
+Findings of the review of the current-defined units
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR12
+     - A bound of 2.3 to 5.7 dB on the load's cancellation, from a 30 to 45
+       degree phase between the cubic currents of stage 2 and the load. That
+       is the HD3 case, and the IM3 products sit only about 14 degrees apart.
+     - high
+     - The bound is not used. The IMD3 split reports each product's phase
+       by block and by term at the four slow points.
+     - ``make loadbenefit-split`` (doc/loadbenefit/split.rst).
+   * - DR13
+     - Two 125 mV tones put 250 mV envelope peaks on the load's gates,
+       above its pair overdrive, so the load cuts off near every peak.
+     - high
+     - The twotone bench prints the peak gate swing over the pair overdrive
+       4 I_u / g_u for stage 2 and for the load. At tt the load's gates swing
+       1.27 times its overdrive and stage 2's 0.30 times. The tracking
+       divider of the second attempt keeps the load in class A and the load
+       is still worse.
+     - ``swing_load_over_overdrive`` and ``swing_stage2_over_overdrive`` at
+       every corner, and the second load_benefit attempt.
+   * - DR14
+     - A DC point in the beta multiplier's zero-current state leaves VBP near
+       VDD, every unit PMOS off and X and OUT2 near ground, so a level search
+       fails without saying why.
+     - high
+     - A static start-up path that conducts while the reference current is
+       below 0.2 to 0.75 of its operating value. Every bench that starts from
+       the DC point prints the reference current and fails below 4.3 uA, 80%
+       of its lowest design value (5.37 uA).
+     - The reference check in the ac, tone, twotone, loadbenefit, stability,
+       compression, startup and core benches at every corner and sample;
+       ``make reference-sweep`` (doc/reference.rst); the startup row.
+   * - DR15
+     - The core's PMOS gates are biased only from VBP, so a row on the core
+       alone needs an ideal source or leaves the gates floating.
+     - medium
+     - ``signoff/robdrv_core.toml`` lists robdrv_gmref, with the follower
+       and bias that load OUT2, as schematic cells, and the core bench
+       instances them. Because those cells have no layout, signoff holds the
+       core_a2 row open although it is met on the extracted core.
+     - The core_a2 row (met at tt, ss_cold and ff_cold, listed in
+       ``signoff/pending`` for the undrawn cells).
+   * - DR16
+     - The model, the extracted core and the faults add 40% or more to the
+       56 CPU-minutes of the first cut.
+     - medium
+     - The core's configuration takes seconds, and its fault reruns LVS
+       only. The run is timed on 8 and on 2 cores.
+     - The CI run times in the README.

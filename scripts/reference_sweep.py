@@ -39,6 +39,8 @@ let iref_ua = 1e6 * @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
 let unit_ua = 1e6 * abs(@n.xdut.xinput.xs1u1.xn.nsg13_lv_nmos[ids])
 let vbp = v(xdut.vbp)
 let start_ua = 1e6 * abs(@n.xdut.xgmref.xmst.nsg13_lv_nmos[ids])
+let out2 = v(xdut.out2)
+echo "out2 = $&out2"
 echo "iref_ua = $&iref_ua"
 echo "unit_ua = $&unit_ua"
 echo "vbp = $&vbp"
@@ -102,7 +104,7 @@ def main():
                                    OPERATING.format(header=header(corner), cells=cells))
         fraction = trip_fraction(Path(args.workdir) / name / "trip", corner, values["iref_ua"], cells)
         rows.append([corner["about"], f"{values['iref_ua']:.2f}", f"{values['unit_ua']:.1f}",
-                     f"{values['vbp']:.3f}", f"{values['start_ua']:.3f}", f"{fraction:.2f}"])
+                     f"{values['vbp']:.3f}", f"{values['out2']:.3f}", f"{values['start_ua']:.3f}", f"{fraction:.2f}"])
 
     # write the table
     lowest = min(float(row[1]) for row in rows)
@@ -112,7 +114,7 @@ def main():
         f"Run on {datetime.date.today().isoformat()} in ngspice on the schematic, outside CI.",
         "",
         ".. csv-table::",
-        '   :header: "corner", "reference (uA)", "unit (uA)", "VBP (V)", "start-up device (uA)", "trip / reference"',
+        '   :header: "corner", "reference (uA)", "unit (uA)", "VBP (V)", "OUT2 (V)", "start-up device (uA)", "trip / reference"',
         "",
     ]
     lines += ["   " + ", ".join(f'"{cell}"' for cell in row) for row in rows]
