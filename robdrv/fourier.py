@@ -8,20 +8,27 @@ GRID_MINIMUM = 1 << 14
 GRID_OVERSAMPLING = 8
 
 
+def waveform(t, v, minimum):
+    """Time and value as float arrays, checked for shape, finite entries and order."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < minimum:
+        raise ValueError(f"time and value must be 1-D of equal length, at least {minimum} points "
+                         f"(got {t.shape} and {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("time or value holds non-finite entries")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not increasing")
+    return t, v
+
+
 def phasor(t, v, frequency, t_start, t_stop):
     """Complex peak amplitude X of one frequency, v = Re(X exp(j 2 pi f t)).
 
     The phase refers to t = 0.  The window [t_start, t_stop] must hold a
     whole number of periods of the frequency.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 4:
-        raise ValueError(f"time and value must be 1-D of equal length, at least 4 points (got {t.shape} and {v.shape})")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("time or value holds non-finite entries")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time is not increasing")
+    t, v = waveform(t, v, 4)
     if not frequency > 0 or not t_stop > t_start:
         raise ValueError(f"need frequency > 0 and t_stop > t_start (got {frequency}, {t_start}, {t_stop})")
 

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from .fourier import waveform
+
 
 def peak_swing(t, v, t_start, t_stop):
     """Largest excursion max |v - mean| inside [t_start, t_stop].
@@ -11,14 +13,7 @@ def peak_swing(t, v, t_start, t_stop):
     The mean is the time average over the window, with the waveform
     interpolated linearly at both edges, so uneven time steps do not bias it.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError(f"time and value must be 1-D of equal length, at least 2 points (got {t.shape} and {v.shape})")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("time or value holds non-finite entries")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time is not increasing")
+    t, v = waveform(t, v, 2)
     if not t_stop > t_start:
         raise ValueError(f"need t_stop > t_start (got {t_start}, {t_stop})")
     slack = 1e-9 * (t_stop - t_start)

@@ -50,13 +50,19 @@ def header(corner):
     ])
 
 
+def cell_includes(core=None):
+    """Include lines of every block, with an extracted core netlist in place of the schematic."""
+    paths = [ROOT / "cells" / f"{name}.sp" for name in CELLS]
+    if core:
+        paths[CELLS.index("robdrv_core")] = Path(core).resolve()
+    return [f".include {path}" for path in paths]
+
+
 def deck(bench, corner, core):
     """The bench deck with the crossing's header and every cell in place of the top-level include."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = text.split("\n", 1)
-    cells = [f".include {ROOT / 'cells' / (name + '.sp')}" for name in CELLS if not (core and name == "robdrv_core")]
-    if core:
-        cells.append(f".include {core}")
+    cells = cell_includes(core)
     include = f".include $ROOT/cells/robdrv.sp"
     if include not in body:
         raise SystemExit(f"crossings: {bench}.sp does not include the top level as expected")

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from robdrv import spicerun  # noqa: E402
 from robdrv.spiceout import read_wrdata  # noqa: E402
-from crossings import header  # noqa: E402
+from crossings import cell_includes, header  # noqa: E402
 
 CORNERS = {name: dict(corner, res=corner.get("res", "typ"), cap=corner.get("cap", "typ"))
            for name, corner in spicerun.corners().items()}
@@ -52,11 +52,7 @@ def main():
     parser.add_argument("--workdir", default="build/out2_impedance")
     parser.add_argument("--core", help="extracted core netlist to use in place of the schematic")
     args = parser.parse_args()
-    names = ["robdrv_unit", "robdrv_input", "robdrv_core", "robdrv_follower", "robdrv_bias", "robdrv_gmref"]
-    cells = [str(spicerun.ROOT / "cells" / f"{name}.sp") for name in names]
-    if args.core:
-        cells[names.index("robdrv_core")] = str(Path(args.core).resolve())
-    includes = "\n".join(f".include {path}" for path in cells)
+    includes = "\n".join(cell_includes(args.core))
 
     # sweep both impedances at every corner
     rows = []
