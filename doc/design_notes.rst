@@ -1,45 +1,91 @@
 Design notes
 ============
 
-These notes keep each design failure met while building robdrv, with its
-cause and fix, and each recorded attempt at a limit that is still missed.
-Figures come from the schematic in ngspice unless a note says otherwise.
+These notes keep the reasons behind robdrv's sizes, each design failure met
+while building it with its cause and fix, and each recorded attempt at a limit
+that is still missed. Figures come from ngspice. Each names the run that made
+it and says whether the core was the schematic or its extraction.
+
+Current-defined units
+---------------------
+
+The first cut used fully self-biased units, whose current is set by
+V_GSn + V_SGp = VDD. Their g_u moved 2.6 times over the slow points, so the
+gain ran from 12.2 dB at ss_cold to 25.3 dB at ff_cold and k A2^3 from 0.54
+to 5.96. Each unit's PMOS gate is now AC-coupled from its NMOS gate and biased
+from VBP, so the PMOS sets the unit current and the NMOS gate settles at the
+V_GS that carries it. X, OUT2 and G1 sit at that V_GS (0.52 V at tt, 0.57 V
+at ss_cold in ``doc/reference.rst``), which leaves the PMOS about 0.5 V of
+V_SD at 1.08 V.
+
+VBP comes from ``robdrv_gmref``. A 1:8 beta multiplier with an rppd R_S sets
+8.35 uA at tt, an NMOS mirror eight times M1 feeds a diode that is one unit
+PMOS, and every unit PMOS mirrors that diode. The multiplier's devices are
+wide and 2 um long, at about 0.5 uA/um, so both branches fit inside 1.08 V at
+-40 C. A static start-up path (a sense copy of the PMOS mirror into 86 kohm,
+an inverter and a pull-down on the mirror gate) conducts while the reference
+current is below 0.2 to 0.75 of its operating value, depending on the corner,
+and is off with less than 0.02 uA at every operating point. The reference and
+unit currents over the corners and crossings are in ``doc/reference.rst``
+(``make reference-sweep``, schematic).
+
+.. include:: reference.rst
+
+The unit current is about 82 uA at tt. It was chosen between 60 and 120 uA,
+because the unit's g3 falls toward zero near 120 uA and above about 150 uA
+OUT2 loses its headroom at 1.08 V (robdrv architecture, Power at typical). It runs from
+57 uA at ss_cold (46 uA with high resistors) to 114 uA at ff, 105 C, 1.08 V,
+because a constant-g_m
+reference scales its current with mobility and R_S, which holds g_u.
+
+With the units current-defined the first cut's sizes gave too much gain
+(18.9 dB at tt and 20.0 dB at ff_cold in a scratch run of the schematic that
+was not kept), so stage 1 went from 60 to 40
+units, which also saves about 1.6 mA. R_F2 and R_FC were redrawn wide (see the
+failure below). The driver with the core extracted gives 16.0 dB at tt,
+14.0 dB at ss_cold, 15.2 dB at ss_hot and 16.6 dB at ff_cold, an upper edge
+of 1.99 GHz or more and a lower edge of 2.2 MHz or less
+(``signoff sim signoff/robdrv.toml ac`` at each corner). The supply power is
+12.3 mW at tt (tone bench). A2 moves from 3.90 at ss_cold to 4.86 at ff_cold,
+against a spread of 2.6 times in g_u before.
+
+The remaining spread comes from the supply. At ss and -40 C the unit current
+rises from 57 uA at 1.08 V to 74 uA at 1.32 V, because the mirror that feeds
+the VBP diode has its drain on VBP, which follows VDD, and the unit PMOS at
+L = 0.2 um sees a V_SD that follows VDD as well. The gain there goes from
+14.0 to 15.8 dB (``make crossings``).
+
+Crossings
+---------
+
+The shortest benches of every block (ac for the signal path, stability for
+the three loops, startup for the reference and the bias) were run once at the
+four crossings, on the extracted core. Every figure is met.
+
+.. include:: crossings.rst
+
+OUT2 and the follower
+---------------------
+
+OUT2 is not resistive. The core's output impedance is inductive at 500 MHz
+(35 + j11 ohm at tt, 42 + j13 ohm at ss_hot), and the follower's input
+resistance is negative above about 0.3 GHz (most negative -237 ohm at ss_hot).
+Their series sum has no resonance between 0.1 and 20 GHz at any locked corner,
+because the follower's input stays strongly capacitive, so no gate resistor
+is fitted. The project row ``peaking`` holds the ac bench's peaking to 1 dB at
+every corner, so a change that brings the two into resonance fails it.
+
+.. include:: out2_impedance.rst
 
 Unit length
 -----------
 
-The unit inverter was swept over L from 0.13 to 0.5 um (``make unit-sweep``,
-table in ``doc/unit_sweep.rst``). No length meets both conditions of the
-plan. f_T,u reaches 10 GHz at tt only for L of 0.2 um or less, while the unit
-keeps at most 0.59 of its typical g_u at ss_cold, at 0.5 um, against the 0.65
-asked. At ss, 1.08 V and -40 C the two thresholds add up to about the supply,
-so the self-biased unit sits near weak inversion at every length, and a
-longer channel lowers the thresholds too slowly to help.
-
-The chosen compromise is L = 0.2 um, the longest length that keeps f_T,u of
-10 GHz at tt (10.4 GHz, 6.2 GHz at ss_hot). It meets the V_ov condition
-(0.113 V at ss_cold) and misses the g_u condition (0.38 of typical). The lost
-gain is bought back with N1/N2 = 2 and a higher R_F2 loop gain, which leaves
-the gain at ss_cold only 0.2 dB above the limit. The architecture must be
-revisited before the corners are closed.
-
-Runs at ss_cold on the chosen unit
-----------------------------------
-
-The compression and two-tone benches were run at ss_cold on the first cut
-(``signoff run signoff/robdrv.toml -v``, schematic). Both meet their rows
-there, so the headroom concern of the review did not show at this length.
-The node swings inside the core were not probed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure at ss_cold
-     - value
-   * - output 1 dB compression
-     - 358.7 mV peak
-   * - IMD3 at 100 mV per tone
-     - -51.6 dBc
+The unit was swept over L from 0.13 to 0.5 um as a self-biased unit in the
+first cut (``make unit-sweep``, table in ``doc/unit_sweep.rst``). f_T,u reaches
+10 GHz at tt only for L of 0.2 um or less, and no length kept 0.65 of its
+typical g_u at ss_cold while self-biased. The current-defined unit keeps
+L = 0.2 um (f_T,u 10.4 GHz at tt), and its g_u no longer collapses at
+ss_cold because its current is set by the reference.
 
 Numerical floor
 ---------------
@@ -52,39 +98,126 @@ needs.
 Attempts at load_benefit
 ------------------------
 
-The row asks that IMD3 improve by 3 dB with the active load at ss for both
-supply ends and both temperature ends. The first three attempts below were
-scratch sweeps of the input stage and core alone, with a 0.3 pF stand-in for
-the follower on OUT2 and IMD3 taken at OUT2 at 125 mV per tone (about 100 mV
-at OUT), each point with and without the load. The scripts were not kept.
+The specification asks that the active load improve IMD3 by 3 dB or more at
+equal output, at ss with the ss_cold passives, at 1.08 and 1.32 V and at -40
+and 105 C. On the current-defined units the product (N2 = 30, NL = 1,
+R_F2 = 190 ohm) reads -5.08, -6.87, -1.62 and -2.05 dB at those four points (loadbenefit bench,
+extracted core). The load makes IMD3 worse everywhere, although the driver
+meets the imd3 row with and without it. Three attempts were made on the
+current-defined units, each a different mechanism and each a committed make
+target that writes its table below. They replace the first cut's attempts,
+whose scratch sweeps were not kept. None reaches 3 dB at any point.
 
-1. N1 = 40, N2 = 20, NL = 1, 2 and 4 (k from 1/20 to 1/5), R_F2 of 200 and
-   400 ohm. At ss, 1.08 V, -40 C the load improved IMD3 by 2.5 dB at best
-   (k = 1/20, R_F2 = 200 ohm), and with R_F2 = 400 ohm or k = 1/5 it made
-   IMD3 3 to 27 dB worse. At tt it
-   was 4 to 9 dB worse in every case. The higher R_F2 gives a deep null
-   without the load, which the load then destroys.
-2. N1 = 40, N2 = 20 and 30, NL = 1 (k = 1/20 and 1/30), R_F2 of 150 to
-   250 ohm, at all four load_benefit points. The best case, k = 1/30 with
-   R_F2 = 150 ohm, improved IMD3 by 7.4 dB at 1.08 V and -40 C but lost 4.5,
-   3.7 and 1.3 dB at the other three points. Its gain at ss_cold was too low.
-3. N1 = 40 and 60, N2 = 30, NL = 1 and 2, R_F2 of 150 and 200 ohm, at all four
-   points. Every candidate loses 1 to 20 dB with the load at three or four of
-   the points. The first cut is N1 = 60,
-   N2 = 30, NL = 1, R_F2 = 150 ohm, which read 0.0, -4.3, -3.4 and -1.1 dB in
-   this sweep.
+.. list-table::
+   :header-rows: 1
 
-The first cut in the whole driver reads -5.4, -3.7, -2.9 and -1.0 dB at OUT at 1.08 V and -40 C,
-1.32 V and -40 C, 1.08 V and 105 C, and 1.32 V and 105 C
-(``signoff run``). The cause is the one found in the review: the load's cubic
-current goes as k A2^3, and in strong inversion A2 is 4 to 6, so even one
-load unit against 30 over-compensates stage 2. Only near weak inversion, at
-ss and 1.08 V and -40 C, does the unit's cubic term change sign so that the
-load helps. The row stays pending with its figure until the whole
-specification is built.
+   * - attempt
+     - mechanism
+     - best design (worst point highest)
+     - its improvement at the four points (dB)
+   * - 1 (``make loadbenefit-attempt1``)
+     - NL of 1, 2 and 4 and R_F2 of 100, 192 and 400 ohm, tracking bias
+     - NL = 1, R_F2 = 100 ohm
+     - -3.51, -5.31, -1.36, -1.66
+   * - 2 (``make loadbenefit-attempt2``)
+     - the load's gates on a tracking divider to a replica of the OUT2 bias,
+       alpha 0.4 and 0.6, NL chosen for k alpha^3 A2^3 near 1, R_F2 192 and
+       500 ohm
+     - alpha 0.4, NL = 1, R_F2 = 500 ohm
+     - -1.71, -2.13, -0.78, -0.98
+   * - 3 (``make loadbenefit-attempt3``)
+     - the drain-side terms: L = 0.3 and 0.4 um for stage 2 and the load
+       together, and a lower-A2 split (R_F2 100 ohm with N1 raised to hold
+       the gain)
+     - R_F2 = 100 ohm, N1 = 104, NL = 1
+     - -2.76, -4.19, -1.10, -1.45
+
+The split by block and by term (``make loadbenefit-split``) explains the
+result. Stage 2 gives 41 to 74% of the output IM3, and most of it is the cross
+term between its gate and drain nonlinearity, which a load driven from its
+gates cannot cancel. Stage 2's gate term alone, the one that the k A2^3 rule
+expects the load to cancel, is 74 to 80 dB below the tones. A longer L for
+stage 2 and the load lowers IMD3 without the load by 8 to 10 dB at -40 C
+(third attempt), which confirms a drain-side source. The load adds 7 to 48% more, almost all from its gate
+term, and its contribution lies within 5 to 14 degrees of stage 2's, so the two
+add instead of opposing. The memoryless picture of two cubic currents that
+oppose near k A2^3 = 1 does not describe this circuit, because stage 2's
+product comes mostly from the cross term at its drains. A larger k, a divider that keeps the load in class A,
+a longer L and a lower A2 each move the balance, but none changes the sign of
+the load's product. The best figure of the three attempts is the second
+attempt's, -2.13 dB at its worst point, with the load doing least. The
+load's share is largest at -40 C and 1.32 V, where it
+exceeds stage 2's.
+
+The row therefore stays in ``signoff/pending`` with its best figure, as a row
+that this analysis and the three recorded attempts show out of reach with a
+replica of stage 2's unit as the load. The load stays in the product at
+NL = 1, the smallest count, because the architecture draws it and it costs
+at most 7 dB of IMD3 against a margin of 6 dB or more on the imd3 row.
+
+.. include:: loadbenefit/attempt1.rst
+
+.. include:: loadbenefit/attempt2.rst
+
+.. include:: loadbenefit/attempt3.rst
+
+.. include:: loadbenefit/split.rst
 
 Failures while building
 -----------------------
+
+R_F2 and R_FC were mostly contact heads
+   The first cut drew R_F2 as rppd 2 um by 1.15 um, under one square, which
+   ngspice simulates as 184 ohm at tt (a scratch run, not kept) of which
+   34 ohm are the two heads, with
+   their temperature coefficient near -950 ppm/K. R_F2 is now 12 um by 8.5 um
+   (190 ohm, heads 3%) and R_FC 6 um by 7.4 um (332 ohm, heads 4%). Widening
+   R_F2 to the same body first cost 0.3 dB at ss_cold in a scratch run, which
+   the longer bar restored.
+
+The unit twice in the assembled netlist
+   signoff writes the unit into the netlist of each block that uses it, so
+   the schematic driver held two copies and ngspice warned of a redefinition.
+   The unit is now a listed cell of its own, and with the core extracted flat
+   it is defined once, for the input stage.
+
+Unit current followed the supply
+   With the reference devices at L = 1 um the unit current rose 35% from
+   1.08 to 1.32 V at ss and -40 C. Lengthening the multiplier and its output
+   mirror to 2 um cut that to 30% (scratch runs of the schematic, not kept;
+   the 30% stands in ``doc/reference.rst``). The rest is the unit PMOS's own DIBL at
+   L = 0.2 um, which is kept for bandwidth.
+
+Benches that wired the blocks themselves
+   The loadbenefit bench's no-load circuit and the stability bench's three
+   copies had no VBP after the units gained their PMOS bias, and ngspice
+   stopped with an incomplete netlist. Each copy now has its own reference.
+
+Device currents in a DC sweep
+   ``@device[ids]`` in a DC sweep returned the last operating point at every
+   step. The start-up trip sweep saves those vectors first.
+
+Metal5 antenna on the coupling capacitors
+   The first core layout joined the X and GL bottom plates to their gates
+   through Via4, which gave a Metal5 antenna ratio of about 370 to 390
+   against 200 (Ant.b) on 62 gate fingers. Each plate is now reached only
+   through a TopMetal1 jumper from a separate Metal5 tab, and the kit's
+   antenna deck reports no violation. Antenna rules are not part of signoff,
+   so this was run by hand once.
+
+TopMetal1 spacing
+   The first jumpers sat 0.93 um under the top plates, where 1.64 um is
+   needed. They were moved down by one TopMetal1 space.
+
+Odd unit counts off centre
+   With N2 = 37 and NL = 1 the load unit sat half a pitch off the centre and
+   its gate risers landed on the X and XP wires (an LVS short). The row is now
+   placed with the load group centred.
+
+Layout script passed without a GDS
+   Under ``klayout -zz`` the script exited with status 0 after a failed check,
+   so a missing PCell library gave no GDS and a passing build. It now prints
+   to stderr and exits 1.
 
 Level search lost its levels
    The control script set the source levels as vectors in the AC plot, and
@@ -123,15 +256,5 @@ Follower bandwidth at ss_hot
    MSF at L = 0.3 um gave the follower alone 1.98 GHz at ss_hot because of
    its C_gs. L = 0.2 um gives 2.38 GHz and still leaves OUT at 0.45 V at
    ss_cold. The bandwidths and the output level are from a scratch run of the
-   first cut that was not kept; not reproduced.
-
-Open: the follower's input impedance
-   The follower's input resistance at OUT2 is negative above about 0.3 GHz
-   (-186 ohm near 1 GHz at tt). A resistive source does not peak, and the
-   whole driver's stability bench shows no problem, but a source with series
-   inductance peaks (+15.8 dB at 3.3 GHz from 100 ohm and 10 nH). A series
-   gate resistor of 200 to 300 ohm would cure it at a cost of 0.7 to 0.9 GHz
-   of the follower's own bandwidth. It is not fitted, because OUT2 is driven
-   by stage 2 and R_F2, which are resistive. The input resistance, the
-   peaking with 10 nH and the cost of the gate resistor are from a scratch run
-   of the first cut that was not kept; not reproduced.
+   first cut that was not kept; not reproduced. OUT sits at 0.45 V at ss_cold
+   in the startup bench of the current driver.
