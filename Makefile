@@ -25,7 +25,7 @@ setup: .venv/.done
 # signoff sim exits 1 for a missed row as well as for a failed run, so each
 # bench's exit status is kept in $(TYPICAL) and the table script tells the two
 # apart. It fails only for a bench that could not run.
-typical: setup
+typical: setup layout
 	@mkdir -p $(TYPICAL)
 	@for bench in $(BENCHES); do \
 		echo "typical: $$bench"; \
