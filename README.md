@@ -1,42 +1,48 @@
 # robdrv
 
-robdrv is a wideband driver amplifier IP for IHP SG13G2 with 1.2 V sg13_lv devices. It takes an upconversion mixer's output on IN and drives the gate of an on-chip power amplifier, modelled as 1 pF, on OUT, with 12 dB or more of voltage gain at 500 MHz over a band from 40 MHz to 1 GHz. Two inverter stages give the gain and an NMOS source follower gives the drive. The second inverter is linearised by shunt feedback through R_F2 and by an inverter-based active load. The input stage, the second stage and the active load are all built from one unit inverter, so the load's share of the second stage's transconductance is a count of units (k = NL/N2) and holds over process, voltage and temperature without trim.
+robdrv is a wideband driver amplifier IP for IHP SG13G2 with 1.2 V sg13_lv devices. It takes an upconversion mixer's output on IN and drives the gate of an on-chip power amplifier, modelled as 1 pF, on OUT, with 12 dB or more of voltage gain at 500 MHz over a band from 40 MHz to 1 GHz. Two inverter stages give the gain and an NMOS source follower gives the drive. The second inverter is linearised by shunt feedback through R_F2 and by an inverter-based active load. The input stage, the second stage and the active load are all built from one unit inverter, so the load's share of the second stage's transconductance is a count of units (k = NL/N2).
+
+Every unit is current-defined. Its NMOS gate is self-biased through R_BIG, R_F2 or R_FC, and its PMOS gate is AC-coupled from the NMOS gate through C_c and biased through R_b from VBP, a diode PMOS fed from a constant-g_m reference. The unit's g_u then follows 1/R_S of the reference, and the stage gain x = N2 g_u R_F2 is a unit count times a ratio of rppd resistors.
 
 ```
-            C_IN 29p                 R_F2                       C_C2
+            C_IN 6p+12p              R_F2 190                   C_C2
   IN ──┤├──┬── stage 1 ──┬──────── stage 2 ───┬── OUT2 ──┤├──┬── follower ── OUT
-           │  60 units   │ X        30 units  │                │  MSF + sink     │
+           │  40 units   │ X        30 units  │                │  MSF + sink     │
            └── R_BIG ────┘                    ├── active load  R_G to VDD      1 pF
                                               │   1 unit, R_FC                 (PA gate)
-                              bias: R_REF + diode NMOS ── VBN ── sink gate
+     g_m reference ── VBP ── every unit's PMOS gate (through C_c, R_b)
+     bias: R_REF + diode NMOS ── VBN ── sink gate
 ```
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), simulated in ngspice 45 by `signoff run signoff/robdrv.toml -v`, whose verdict was SIGNOFF OPEN: every binding row was met at every corner except the two on the pending list. Gain is output voltage over input-pin voltage, with a 50 ohm source and 1 pF on OUT.
+The figures below come from `signoff run signoff/robdrv.toml` in the CI run of this revision on a clean clone (`bash .ci/run`, 8 cores), whose verdict was SIGNOFF OPEN: every binding row was met at every corner except the ones on the pending list. Each cell gives the driver with the core's capacitance-only extraction from the drawn layout, and in parentheses the same bench with the core's schematic, from `signoff sim signoff/robdrv.toml BENCH --schematic --samples 0` on the same revision. That schematic has no wire-load estimates any more, because the drawn core replaced them. The mismatch run was made with the extracted core only. The input stage, follower, bias and reference are schematics with estimated wire loads in both. Gain is output voltage over input-pin voltage, with a 50 ohm source and 1 pF on OUT.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| gain at 500 MHz (dB) | at least 12 | 21.3 | 12.2 | 16.4 | 25.3 | met |
-| 500 MHz tone gain (dB) | at least 12 | 21.2 | 12.2 | 16.3 | 25.1 | met |
-| lower -3 dB edge (MHz) | at most 40 | 1.5 | 1.4 | 1.2 | 2.0 | met |
-| upper -3 dB edge (MHz) | at least 1000 | 2377 | 2139 | 1957 | 2708 | met |
-| IMD3 at 100 mV per tone (dBc) | at most -36 | -46.4 | -51.6 | -43.1 | -48.3 | met |
-| IMD3 over 30 mismatch samples at tt (dBc) | at most -36 | worst -46.2 | | | | met |
-| R_F2 loop phase margin (deg) | at least 45 | 105.6 | 89.6 | 96.8 | 115.8 | met |
-| R_BIG loop phase margin (deg) | at least 45 | 109.4 | 116.8 | 113.4 | 105.8 | met |
-| R_FC loop phase margin (deg) | at least 45 | 180 | 180 | 180 | 180 | met (loop gain below 1) |
-| output 1 dB compression (mV peak) | at least 200 | 363.5 | 358.7 | 313.1 | 395.4 | met |
-| supply power (mW) | at most 24 | 19.4 | | | | met |
-| start-up settling (us) | at most 5 | 1.02 | 1.04 | 1.27 | 0.81 | met |
-| IMD3 improvement from the active load (dB) | at least 3 | | -5.4 to -1.0 | | | not met, pending |
+| gain at 500 MHz (dB) | at least 12 | 15.98 (15.96) | 13.98 (13.96) | 15.21 (15.19) | 16.56 (16.54) | met |
+| 500 MHz tone gain (dB) | at least 12 | 15.95 (15.93) | 13.95 (13.93) | 15.17 (15.15) | 16.52 (16.50) | met |
+| lower -3 dB edge (MHz) | at most 40 | 1.78 (1.78) | 1.79 (1.79) | 1.45 (1.46) | 2.19 (2.19) | met |
+| upper -3 dB edge (MHz) | at least 1000 | 2419 (2433) | 2461 (2499) | 1994 (2013) | 2855 (2859) | met |
+| IMD3 at 100 mV per tone (dBc) | at most -36 | -47.5 (-47.5) | -45.5 (-45.4) | -43.6 (-43.6) | -48.2 (-48.1) | met |
+| IMD3 over 30 mismatch samples at tt (dBc) | at most -36 | worst -47.3 | | | | met |
+| R_F2 loop phase margin (deg) | at least 45 | 90.2 (90.9) | 86.7 (87.3) | 89.9 (90.5) | 90.9 (91.7) | met |
+| R_BIG loop phase margin (deg) | at least 45 | 125.6 (125.7) | 129.3 (129.4) | 126.5 (126.5) | 125.1 (125.2) | met |
+| R_FC loop phase margin (deg) | at least 45 | 180 (180) | 180 (180) | 180 (180) | 180 (180) | met (loop gain at most 0.12) |
+| output 1 dB compression (mV peak) | at least 200 | 373.0 (372.4) | 330.7 (330.3) | 321.4 (321.6) | 392.4 (391.4) | met |
+| supply power (mW) | at most 24 | 12.33 (12.33) | | | | met |
+| start-up settling (us) | at most 5 | 1.20 (1.20) | 1.16 (1.16) | 1.38 (1.38) | 1.01 (1.01) | met |
+| peaking above the 500 MHz gain (dB), project row | at most 1 | 0.25 (0.26) | 0.23 (0.24) | 0.28 (0.28) | 0.26 (0.27) | met |
+| IMD3 improvement from the active load (dB) | at least 3 | | -5.08 to -1.62 (-5.09 to -1.62) | | | not met, pending |
 | model agreement on IMD3 (dB) | at most 3 | | | | | not built, pending |
-| stretch: IMD3 at tt (dBc) | at most -42 | -46.4 | | | | met |
-| stretch: upper -3 dB edge at tt (MHz) | at least 1500 | 2377 | | | | met |
+| stretch: IMD3 at tt (dBc) | at most -42 | -47.5 (-47.5) | | | | met |
+| stretch: upper -3 dB edge at tt (MHz) | at least 1500 | 2419 (2433) | | | | met |
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, low resistors, high capacitors), ss_hot (1.08 V, 105 C, high resistors and capacitors) and ff_cold (1.32 V, -40 C, low resistors and capacitors). The active-load improvement is taken at ss process at 1.08 and 1.32 V and at -40 and 105 C, with the same run.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, low resistors, high capacitors), ss_hot (1.08 V, 105 C, high resistors and capacitors) and ff_cold (1.32 V, -40 C, low resistors and capacitors). The active-load improvement is taken at ss process with the ss_cold passives at 1.08 and 1.32 V and at -40 and 105 C: it reads -5.08, -6.87, -1.62 and -2.05 dB at (1.08 V, -40 C), (1.32 V, -40 C), (1.08 V, 105 C) and (1.32 V, 105 C). The load makes IMD3 worse at all four points. The design notes record three attempts at the row and an IMD3 split by block and by term, which show the load's third-order products adding to stage 2's instead of cancelling them.
 
-The same run compares the driver with and without the active load at ss (the loadbenefit bench). At equal output, 100 mV per tone, the load makes IMD3 worse at all four points, so the load_benefit row is not met. The design notes record the three attempts and the cause. At typical, `signoff sim signoff/robdrv.toml loadbenefit --corner tt` gives an improvement of -7.0, -2.0, -1.9 and -0.5 dB at 1.08 V and -40 C, 1.32 V and -40 C, 1.08 V and 105 C, and 1.32 V and 105 C (schematic).
+The drawn core is checked by `signoff run signoff/robdrv_core.toml` in the same CI run: DRC and LVS are clean, the planted drain-contact fault is caught by LVS, and stage 2's gain on the extracted core (the core_a2 row, at least 3.5) is 4.58, 3.90 and 4.86 at tt, ss_cold and ff_cold. signoff holds that row open, and it is listed as pending, because the reference, follower and bias that the core's bench needs are not drawn.
+
+The same run prints more figures at each corner (tt, ss_cold, ss_hot, ff_cold): the reference current (8.35, 6.78, 9.10 and 7.72 uA), the gate swing over the pair overdrive of the load (1.27, 1.62, 1.13 and 1.39) and of stage 2 (0.30, 0.46, 0.29 and 0.31), min abs(1 + T) of the R_F2 loop (0.84, 0.82, 0.84 and 0.84), and A2 (4.58, 3.90, 4.26 and 4.86).
 
 ## Ports
 
@@ -51,29 +57,43 @@ The same run compares the driver with and without the active load at ss (the loa
 
 | block | file | contents |
 |---|---|---|
-| robdrv_input | `cells/robdrv_input.sp` | C_IN, 60 unit inverters, R_BIG |
-| robdrv_core | `cells/robdrv_core.sp` | 30 unit inverters, R_F2, one active-load unit with R_FC |
+| robdrv_input | `cells/robdrv_input.sp` | C_IN split between the NMOS and PMOS gates, 40 units, R_BIG, R_b1 |
+| robdrv_core | `cells/robdrv_core.sp` | 30 units, R_F2, one active-load unit with R_FC, the C_c and R_b of both |
 | robdrv_follower | `cells/robdrv_follower.sp` | C_C2, R_G, follower MSF, sink |
 | robdrv_bias | `cells/robdrv_bias.sp` | R_REF, diode NMOS, VBN decoupling |
+| robdrv_gmref | `cells/robdrv_gmref.sp` | beta multiplier with rppd R_S, static start-up, VBP diode and decoupling |
+| robdrv_unit | `cells/robdrv_unit.sp` | the unit inverter, NMOS 5 um and PMOS 11 um at L = 0.2 um |
 | robdrv | `cells/robdrv.sp` | top level, closes the three loops |
-| robdrv_unit | `cells/robdrv_unit.sp` | the unit inverter, included by the input stage and the core |
 
-The unit is an NMOS of 5 um and a PMOS of 11 um, both at L = 0.2 um. Its length comes from the unit sweep in `doc/unit_sweep.rst`, and the reasons for it are in `doc/design_notes.rst`.
+The core is drawn by `layout/robdrv_core.py` with the kit's PCells (138 by 112 um, picture in `doc/robdrv_core.png`). It is clean in DRC and LVS, and every driver bench simulates its capacitance-only extraction. The other blocks are schematics with estimated wire loads.
 
 ## Using it
 
-You need a machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 or newer, GNU make and the project's sign-off command `signoff`. `signoff` judges every bench against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+You need a machine with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 or newer, GNU make and the project's sign-off command `signoff`. `signoff` judges every bench against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
 On a fresh machine two commands do all the set-up, each creating the Python environment in `.venv` first:
 
 ```
 make            # every bench at the typical corner, then one table of the results
-make check      # measurement tests, then signoff run on every configuration in signoff/
+make check      # measurement tests, the core's layout, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the test command that CI runs (`.ci/run`), and it prints the pending list at the end. Records that are not part of CI are make targets: `make unit-sweep` writes `doc/unit_sweep.rst`, and `make floor` runs the two-tone level search on a resistive divider (it read -117 dBc, below the -80 dBc that the measurement needs).
+`make` prints its table whatever is still pending and fails only when a bench cannot run. `make check` is the test command that CI runs (`.ci/run`), and it prints the pending list at the end.
 
-A whole `signoff run signoff/robdrv.toml` took 7 min 41 s on 8 cores and 28 min 19 s with `taskset -c 0,1` on two of them (56 CPU-minutes, most of it in the 34 two-tone level searches).
+Records that are not part of CI are make targets, and each writes its table under `doc/`:
+
+| target | record |
+|---|---|
+| `make crossings` | shortest benches at the four crossings, on the extracted core (`doc/crossings.rst`) |
+| `make reference-sweep` | the g_m reference and its start-up trip point over the corners and crossings (`doc/reference.rst`) |
+| `make out2-impedance` | the core's output and the follower's input impedance at OUT2 (`doc/out2_impedance.rst`) |
+| `make loadbenefit-attempt1`, `-attempt2`, `-attempt3` | the three load_benefit attempts (`doc/loadbenefit/`) |
+| `make loadbenefit-split` | IMD3 split by block and by term at the four slow points (`doc/loadbenefit/split.rst`) |
+| `make unit-sweep` | length sweep of the self-biased unit of the first cut (`doc/unit_sweep.rst`) |
+| `make floor` | the level search on a resistive divider, its numerical floor |
+| `make layout-png` | the picture of the drawn core |
+
+A whole CI run (`bash .ci/run` on a clean clone with an empty HOME: set-up, the measurement tests, the core's layout and `signoff run` on both configurations) took 9 min 3 s on 8 cores and 36 min 47 s with `taskset -c 0,1` on two of them, the latter while lighter single benches ran on the other six cores. Most of it is the 34 two-tone level searches of the driver's configuration; the core's configuration, with DRC, LVS, extraction, its three corners and the planted fault, takes about 15 s.
 
 ## Benches
 
@@ -81,14 +101,15 @@ A whole `signoff run signoff/robdrv.toml` took 7 min 41 s on 8 cores and 28 min 
 |---|---|---|
 | ac | deck | gain at 500 MHz, band edges, peaking, A2 and k A2^3 |
 | tone | deck | gain of a 500 MHz tone at 15 mV on the pin, supply power |
-| twotone | command | IMD3 at 100 mV per tone, tone levels |
-| loadbenefit | command | IMD3 with and without the load, the follower's own IMD3, gain and peaking without the load, improvement |
-| stability | deck with post | phase margin of the R_F2, R_BIG and R_FC loops, loop gain at 500 MHz |
-| compression | deck with post | output 1 dB compression at 500 MHz |
-| startup | deck with post | settling after a 1 us supply ramp, idle current |
+| twotone | command | IMD3 at 100 mV per tone, tone levels, gate swings over the pair overdrive |
+| loadbenefit | command | IMD3 with and without the load at equal level, the follower's own IMD3, gain and peaking without the load, improvement |
+| stability | deck with post | worst phase margin over the downward unity crossings of the R_F2, R_BIG and R_FC loops, min abs(1 + T), loop gain at 500 MHz |
+| compression | deck with post | output 1 dB compression at 500 MHz from the phasors of each level's waveforms |
+| startup | deck with post | settling after a 1 us supply ramp, idle current, the reference current at the end |
+| core | deck (`signoff/robdrv_core.toml`) | stage 2 gain on the extracted core, biased by the reference |
 
-The two-tone benches set each output tone to 100 mV within 1% inside one ngspice session. They start from the level that the AC gain predicts, correct it once, and change the sources with `alter` so that a mismatch sample keeps its devices. The measurement code is the Python package in `robdrv/`, tested by `pytest` with inputs in `tests/cases/`.
+Every bench that starts from the DC point prints the reference current and fails below 4.3 uA, 80% of its lowest design value (5.37 uA at ss, -40 C, 1.08 V with high resistors, `doc/reference.rst`). This catches a DC point in the reference's zero-current state. The two-tone benches set each output tone to 100 mV within 1% inside one ngspice session. They start from the level that the AC gain predicts, correct it once, and change the sources with `alter` so that a mismatch sample keeps its devices. The measurement code is the Python package in `robdrv/`, tested by `pytest` with inputs in `tests/cases/`.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the load_benefit row with its figure, the model_agreement row, the Verilog-A model, the drawn core and the three planted faults. The design review is kept in `doc/design_review.rst`.
+`signoff/pending` lists what is not met or not built, each with its figure or reason. The design notes are in `doc/design_notes.rst` and the design review in `doc/design_review.rst`.
