@@ -155,6 +155,11 @@ replica of stage 2's unit as the load. The load stays in the product at
 NL = 1, the smallest count, because the architecture draws it and it costs
 at most 7 dB of IMD3 against a margin of 6 dB or more on the imd3 row.
 
+The second attempt's table was made before three estimated wire-load
+capacitors were added to the reference (its file gives the older digest of the
+cells). The first attempt, rerun after that change, gave the same figures to
+the last digit, so the second was not rerun.
+
 .. include:: loadbenefit/attempt1.rst
 
 .. include:: loadbenefit/attempt2.rst
