@@ -2,14 +2,14 @@
 
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac tone twotone loadbenefit stability compression startup
+BENCHES := ac tone twotone loadbenefit stability compression startup model modelgain
 # make MORE_BENCHES="name ..." adds benches to the typical run
 BENCHES += $(MORE_BENCHES)
 TYPICAL := build/typical
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all setup typical test check signoff layout layout-png unit-sweep floor
+.PHONY: all setup typical test check signoff layout layout-png unit-sweep floor model
 
 all: typical
 
@@ -42,13 +42,20 @@ test: setup
 # measurement tests, then every configuration in signoff/
 check: test signoff
 
-signoff: setup layout
+signoff: setup layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
 	done
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# behavioural model, compiled with OpenVAF
+model: build/model/robdrv.osdi
+
+build/model/robdrv.osdi: model/robdrv.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # drawn core, rebuilt from its script every time
 layout:
@@ -95,3 +102,13 @@ out2-impedance: setup extracted-core
 # capacitance-only extraction of the drawn core, as the driver benches simulate it
 extracted-core: layout
 	signoff extract signoff/robdrv_core.toml robdrv_core
+
+# IMD3 against output level, model and transistors at tt (doc/sweetspot.rst)
+.PHONY: sweetspot datasheet
+
+sweetspot: setup extracted-core
+	$(PYTHON) scripts/sweetspot.py --core build/extracted/robdrv_core.spice
+
+# the datasheet's plots: gain at the four corners, the sweet spot, the core
+datasheet: sweetspot layout-png
+	$(PYTHON) scripts/datasheet_plots.py --core build/extracted/robdrv_core.spice

@@ -17,6 +17,11 @@ if iref_ua < 4.3
   echo "reference current $&iref_ua uA is below 80% of its lowest design value"
   quit 1
 end
+
+* follower bias current at the DC point
+let follower_ma = 1e3 * @n.xdut.xfollower.xsink.nsg13_lv_nmos[ids]
+echo "follower_ma = $&follower_ma"
+
 ac dec 50 10k 20g
 
 * gain at 500 MHz

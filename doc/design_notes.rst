@@ -95,6 +95,194 @@ driver, with the same 50 ohm source and 1 pF load (``make floor``, tt). It
 read -117 dBc at 100 mV per tone, below the -80 dBc that the measurement
 needs.
 
+Behavioural model
+-----------------
+
+``model/robdrv.va`` describes the driver from the voltage x at IN to OUT as a
+linear path and a nonlinear branch that add at OUT:
+
+.. code-block:: text
+
+   y1 + dy1/dt / (2 pi f_out) = a1 x
+   y3 + dy3/dt / (2 pi f_nl)  = a3 x^3 + a5 x^5
+   OUT = y1 + y3
+
+IN draws no current, and OUT is an ideal voltage with no DC level, so the
+model stands for the driver with the 50 ohm source and 1 pF load that it was
+fitted with. ``make model`` compiles it with OpenVAF into
+``build/model/robdrv.osdi``. It uses ``ddt`` only.
+
+The model bench fits it at each corner from two transistor runs, both with
+the core extracted:
+
+* a1 and f_out from the AC gain v(OUT)/v(IN) from 100 MHz to 1 GHz, as the
+  straight line 1/abs(H)^2 = (1 + (f/f_out)^2) / a1^2 in f^2. Only the
+  magnitude is fitted.
+* a3, a5 and f_nl from one single-tone sweep at 500 MHz with the output at
+  20, 65, 110, 155 and 200 mV peak, the last being the peak of two 100 mV
+  tones. The fundamental phasors of v(IN) and v(OUT) over 40 to 60 ns give the
+  complex gain G(A) at each input amplitude A, and the fit is
+  G(A) = G0 + abs(G0)/abs(K) H_nl (3/4 a3 A^2 + 5/8 a5 A^4), with
+  K = a1/(1 + j f/f_out), H_nl = 1/(1 + j f/f_nl) and the complex G0 free.
+
+The fit never sees a two-tone result. The bench then runs the model and the
+transistors at 100 mV per tone through the same level search, and
+imd3_error_db is the magnitude of the difference.
+
+Note that the odd part is matched in phase against IN, not against the linear
+path. The transistors' AC phase at 500 MHz is about 12 degrees more than the
+pole that fits their gain (a lag like a delay of about 70 ps), while their odd
+products lag IN by only 8.5 to 9.0 degrees at every corner, about as much as
+that pole. Against the linear path the odd products therefore lead, by 10.5 to
+18.3 degrees, which no pole can give. The nonlinear branch joins at OUT past
+the output pole and takes its lag against IN from its own pole. The model's
+odd part then sits about 12 degrees closer to its linear path than the
+transistors' does, so its AM-PM is smaller and its AM-AM about 2 to 5% of
+the odd part stronger. IMD3 is a ratio of magnitudes and the fit matches the
+odd part's magnitude, so the model's IMD3 does not depend on that angle. The
+first fit, with the plan's literal structure, is kept under the failures
+below.
+
+.. list-table:: Fitted model and agreement (``signoff sim signoff/robdrv.toml model --samples 0``, core extracted)
+   :header-rows: 1
+
+   * - corner
+     - a1
+     - f_out (MHz)
+     - a3 (1/V^2)
+     - a5 (1/V^4)
+     - f_nl (MHz)
+     - IMD3 model (dBc)
+     - IMD3 transistors (dBc)
+     - error (dB)
+   * - tt
+     - 6.391
+     - 2859
+     - -112.1
+     - -14716
+     - 3315
+     - -48.13
+     - -47.50
+     - 0.62
+   * - ss_cold
+     - 5.069
+     - 3018
+     - -78.03
+     - -5072
+     - 3498
+     - -45.38
+     - -45.48
+     - 0.10
+   * - ss_hot
+     - 5.892
+     - 2304
+     - -113.8
+     - -28046
+     - 3134
+     - -44.29
+     - -43.61
+     - 0.68
+   * - ff_cold
+     - 6.804
+     - 3380
+     - -128.5
+     - -16596
+     - 3651
+     - -48.83
+     - -48.20
+     - 0.64
+
+The modelgain bench repeats only the AC fit and prints the model's own
+small-signal gain at 500 MHz from an AC run of the compiled model, for the
+project row model_gain (at least 12 dB). It reads 15.981, 13.981, 15.206 and 16.561 dB at tt, ss_cold, ss_hot and
+ff_cold (``signoff sim signoff/robdrv.toml modelgain --samples 0``), each
+within 0.004 dB of the transistors' gain at 500 MHz.
+
+Sweet spot
+~~~~~~~~~~
+
+``make sweetspot`` fits the model at tt to the driver with and without the
+active load, sweeps the model's output level from 10 to 200 mV per tone, and
+runs the transistors at 30, 100 and 160 mV per tone beside it. a3 and a5
+have the same sign at every corner, with the load and without it, so the
+products of third and fifth order add and the model shows no sweet spot. The
+load raises a3 from -69.1 to -112.1 /V^2 and costs about 5 dB of IMD3 at
+every level, as the load_benefit row finds at the slow points. Above 100 mV
+per tone the two-tone envelope lies beyond the 200 mV peak that the fit
+covers, and the model reads 2.3 to 3.2 dB better than the transistors at
+160 mV.
+
+.. include:: sweetspot.rst
+
+.. figure:: sweetspot.png
+   :alt: IMD3 against output level per tone
+
+   IMD3 against output level per tone at tt (``make sweetspot``, model lines
+   and transistor dots, core extracted).
+
+Planted circuit faults
+----------------------
+
+Each circuit fault is a patch under ``tests/faults/`` that signoff applies to
+a copy of the project before it reruns the row that the fault aims at, at
+every corner.
+
+R_F2 as rsil
+   R_F2 is instanced as rsil at the same 12 um by 8.5 um, in the core's
+   schematic and in its layout script, so the extracted core carries it too.
+   Salicided poly has about 7 ohm a square against about 260 for rppd, the
+   R_F2 loop loses nearly all of its gain, and the transistors' gain at
+   500 MHz falls to -5.2 to -3.0 dB. The fault aims at model_gain, which reads
+   -5.16 to -3.02 dB against at least 12 in the faults check.
+
+Follower sink at a quarter of its ratio
+   The sink has 40 fingers of 5 um in place of 160, so it mirrors the bias
+   diode at a quarter of its ratio. Planted once in a copy (ac, tone,
+   compression, stability and startup at the four corners, and twotone), it
+   failed no specified row:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (limit)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - follower current, mA
+        - 1.08 (4.09)
+        - 0.81 (3.05)
+        - 0.80 (3.02)
+        - 1.45 (5.53)
+      * - upper -3 dB edge, MHz (at least 1000)
+        - 1787 (2419)
+        - 1782 (2461)
+        - 1391 (1994)
+        - 2233 (2855)
+      * - p1db, mV (at least 200)
+        - 323 (373)
+        - 248 (331)
+        - 246 (321)
+        - 388 (392)
+      * - IMD3, dBc (at most -36)
+        - -43.7 (-47.5)
+        - -38.2 (-45.5)
+        - -36.2 (-43.6)
+        - -47.1 (-48.2)
+
+   The clean design's figures are in parentheses, from the CI run of the
+   revision before the model. The upper edge moved by 26 to 30%, more than the
+   design review's estimate of about 10%, and IMD3 at ss_hot came within
+   0.23 dB of its limit, but nothing failed. The ac bench now prints the
+   follower's bias current at the DC point, and the project row
+   follower_current holds it to at least 2 mA at every corner. 1 pF draws
+   0.63 mA peak at the two-tone envelope peak (200 mV at 500 MHz), so at
+   three times that the follower never falls below two thirds of its bias,
+   and its slew limit into 1 pF at 500 MHz (0.64 V) is over three times the
+   p1db limit. The sink is one device of 160 fingers, so the row reads the
+   whole sink. The clean design reads 3.02 mA or more. The fault reads 0.80
+   to 1.45 mA against that row in the faults check, on the 2 s ac bench.
+
 Attempts at load_benefit
 ------------------------
 
@@ -171,6 +359,23 @@ the last digit, so the second was not rerun.
 Failures while building
 -----------------------
 
+Model phase taken against the linear path
+   The first model put the nonlinear branch behind the output pole, as the
+   plan draws it, and matched the odd part's phase against the linear path.
+   The odd products lead the linear path at 500 MHz, so f_nl went to its
+   upper bound (10 THz) at every corner, and the fit missed the sweep by
+   1.2e-3 and 1.4e-3 of the gain at ss_cold and ss_hot, over the bench's
+   1e-3 limit. The branch now joins past the output pole and its phase is
+   matched against IN (see the model above). The fit residual is 2e-5 to
+   4e-5.
+
+Output pole fitted to gain and phase
+   The first AC fit matched a1/(1 + j f/f_out) in gain and phase from 400 to
+   600 MHz. It put f_out at 1.21 GHz at tt to follow the phase and missed the
+   gain by 2.6%, with a model band that ended near 1.2 GHz against the
+   transistors' 2.4 GHz. The fit now takes the magnitude only, over 100 MHz to
+   1 GHz, and misses it by 0.1 to 0.3%.
+
 R_F2 and R_FC were mostly contact heads
    The first cut drew R_F2 as rppd 2 um by 1.15 um, under one square, which
    ngspice simulates as 184 ohm at tt (a scratch run, not kept) of which
@@ -201,6 +406,15 @@ Benches that wired the blocks themselves
 Device currents in a DC sweep
    ``@device[ids]`` in a DC sweep returned the last operating point at every
    step. The start-up trip sweep saves those vectors first.
+
+Core rails fed at one end
+   The core's VDD and VSS rails were 1.2 um of Metal1 under 1.2 um of Metal2,
+   fed at one end, and carry the core's whole current: up to 3.55 mA at ff,
+   105 C, 1.08 V (2.71 mA at ff_cold) in an operating point of the schematic
+   (scratch run, not kept). The kit's technology LEF gives Metal1 1 mA/um and
+   Metal2 2 mA/um (DCCURRENTDENSITY AVERAGE), so Metal1 alone at the feed was
+   three times over. Both rails are now 4 um wide in both metals, with Via1
+   kept to three rows because a larger array needs a wider cut space (V1.b1).
 
 Metal5 antenna on the coupling capacitors
    The first core layout joined the X and GL bottom plates to their gates

@@ -4,10 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and again after the first
 cut, when every unit was made current-defined from a constant-g_m reference.
 Each finding below keeps its failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. A row marked *later* belongs to
-a part that is not built yet and stands on the pending list
-(``signoff/pending``). Figures come from the driver with the core extracted
-unless a row says schematic.
+for none, and the test or run that covers it. Figures come from the driver
+with the core extracted unless a row says schematic.
 
 Findings of the first review
 ----------------------------
@@ -49,9 +47,13 @@ Findings of the first review
      - A model fitted to HD3 misjudges IMD3 by 3.6 dB or more near the
        sweet spot.
      - high
-     - *later*: the model fits AM-AM and AM-PM of the fundamental and carries
-       a pole on its nonlinear branch.
-     - The model_agreement row (pending).
+     - a3 and a5 are fitted to the complex gain of the 500 MHz fundamental
+       (AM-AM and AM-PM) from one single-tone sweep, and the nonlinear branch
+       has its own pole. The branch joins past the output pole, because the
+       odd products lead the transistors' linear path (design notes,
+       Behavioural model). The model's IMD3 at 100 mV per tone is within
+       DR4_RANGE dB of the transistors' at the four corners.
+     - The model_agreement row at every corner (model bench).
    * - DR5
      - The R_F2 loop gain is near 1, so a margin could be taken at a stray
        crossing near 1 MHz.
@@ -82,9 +84,13 @@ Findings of the first review
      - Planted circuit faults that no row fails (R_F2 with length and width
        exchanged, a quarter sink current).
      - medium
-     - *later*: R_F2 as rsil aims at the model's gain row, and the sink fault
-       is aimed at a row that it fails widely once planted.
-     - The faults check (pending).
+     - R_F2 as rsil, in the schematic and the layout, aims at the model's
+       gain row (model_gain, -5.16 to -3.02 dB against 12). The quarter sink,
+       planted once, failed no specified row (design notes, Planted circuit
+       faults), so the ac bench prints the follower's bias current and the
+       project row follower_current holds it to 2 mA. The fault reads 0.80 to
+       1.45 mA there.
+     - The faults check of ``signoff/robdrv.toml``.
    * - DR9
      - A layout fault aimed at lvs in a configuration of kind models, which
        has no lvs check.
@@ -178,7 +184,8 @@ Findings of the review of the current-defined units
        the DC point prints the reference current and fails below 4.3 uA, 80%
        of its lowest design value (5.37 uA).
      - The reference check in the ac, tone, twotone, loadbenefit, stability,
-       compression, startup and core benches at every corner and sample;
+       compression, startup, model, modelgain and core benches at every corner
+       and sample;
        ``make reference-sweep`` (doc/reference.rst); the startup row.
    * - DR15
      - The core's PMOS gates are biased only from VBP, so a row on the core
@@ -195,5 +202,85 @@ Findings of the review of the current-defined units
        56 CPU-minutes of the first cut.
      - medium
      - The core's configuration takes seconds, and its fault reruns LVS
-       only. The run is timed on 8 and on 2 cores.
+       only. Both circuit faults aim at rows of short benches (modelgain and
+       ac, a few seconds a corner). The model bench runs its single-tone
+       sweep beside the transistors' two-tone, about 4 CPU-minutes a corner.
+       The run is timed on 8 and on 2 cores.
      - The CI run times in the README.
+
+Findings of the review of the model and the sink fault
+------------------------------------------------------
+
+Two changes to the plan were reviewed against the specification and the
+plan alone: the model's nonlinear branch joining past the output pole with
+its phase matched against IN, and the project row follower_current that the
+quarter-sink fault now aims at. The review used hand calculation and small
+decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The model's linear path lags 10.5 to 14.8 degrees less than the
+       transistors' at 500 MHz, so its own complex gain there is 0.18 to
+       0.26 of the gain away from theirs and its AM-PM is 0 to 20% of
+       theirs. The fit's residual, with G0 free, does not show this.
+     - medium
+     - Not fixed. Carrying the phase would need an all-pass section, a third
+       pole beside the two that the specification names. IMD3 comes from the
+       odd branch alone and does not depend on that phase. The model bench
+       prints the linear phase error at every corner, and the datasheet
+       tells you to use the transistors for phase.
+     - linear_phase_error_deg of the model bench.
+   * - M2
+     - Matching the odd share at equal input made the model's IMD3 at equal
+       output differ from the transistors' by 40 log10(abs(G0)/abs(K)) dB.
+     - low
+     - The odd part is now matched at equal output amplitude.
+     - tests/test_modelfit.py, a sweep 1 dB above the model's gain.
+   * - M3
+     - The fitted f_nl implies a lag of 7.8 to 9.1 degrees, while the odd
+       part's a3 term alone lags 8.5 to 9.0 degrees.
+     - low
+     - Expected: a3 and a5 share one pole while their terms differ by up to
+       9 degrees, so the pole splits the difference. The bench prints the
+       implied lag (odd_lag_deg) beside f_nl.
+     - odd_lag_deg of the model bench.
+   * - M4
+     - Beyond the fitted 200 mV the model folds back, and with a3 and a5 of
+       one sign at every corner it shows no sweet spot.
+     - medium
+     - ``make sweetspot`` marks every level above 100 mV per tone as
+       extrapolated, and the design notes and the datasheet say plainly
+       that the model shows no sweet spot.
+     - doc/sweetspot.rst.
+   * - M5
+     - The model has no DC blocking on IN and no DC level on OUT, so a DC
+       offset at IN changes its gain and adds even-order products.
+     - medium
+     - Not fixed, for the same reason as M1. The datasheet states that the
+       model is for signals only, that IN must carry no DC, and that OUT has
+       no DC level.
+     - The datasheet's model section.
+   * - M6
+     - A sink built from repeated instances would be read one instance at a
+       time, and a fault that removes instances could pass.
+     - medium
+     - The sink is one kit device of 160 fingers (no repeated instances), and
+       the fault changes that device, so the row reads the whole sink.
+     - The faults check (0.80 to 1.45 mA against 2).
+   * - M7
+     - The row's reason (g_m within 15% at three times the load current)
+       does not hold for the kit's device, whose g_m moves about 20% at 2 mA.
+     - low
+     - The reason is now a current margin. At 2 mA the follower's current
+       never falls below two thirds of its bias at the two-tone envelope
+       peak, and its slew limit into 1 pF at 500 MHz is more than three
+       times the p1db limit.
+     - The follower_current row.

@@ -29,7 +29,9 @@ WIDE_SPACE = 0.6  # Metal5 beside a plate, and TopMetal1 to another MIM
 
 # Floorplan (um)
 BAR = 2 * CONT_ENCLOSURE + CONT  # poly bar joining a unit's two fingers
-RAIL_GAP, RAIL = 0.95, 1.2  # rails in Metal1 and Metal2, each row's whole supply current
+# Each rail is fed at one end, so Metal1 alone must carry the core's whole current:
+# 3.55 mA at ff, 105 C, 1.08 V against 1 mA/um in the kit's technology LEF.
+RAIL_GAP, RAIL = 0.95, 4.0  # rails in Metal1 and Metal2
 OUT2_GAP, OUT2_WIDTH = 0.25, 0.7
 PMOS_GAP = 0.2
 LOAD_PAD = 0.3  # load drain via pads, this far into the gap between the rows
@@ -248,7 +250,8 @@ for bottom, top_edge in ((vss_bottom, vss_top), (vdd_bottom, vdd_top)):
     middle = (bottom + top_edge) / 2
     rect("Metal1", x0 - SIDE, bottom, x_end + SIDE, top_edge)
     rect("Metal2", x0 - SIDE, bottom, x_end + SIDE, top_edge)
-    vias("Via1", x0 - SIDE, bottom, x_end + SIDE, top_edge)
+    # keep Via1 to three rows, since a larger array needs a wider space (V1.b1)
+    vias("Via1", x0 - SIDE, middle - 0.56, x_end + SIDE, middle + 0.56)
     rect("Activ", x0 - SIDE + 0.2, middle - 0.3, x_end + SIDE - 0.2, middle + 0.3)
     cuts("Cont", x0 - SIDE + 0.3, middle - 0.08, x_end + SIDE - 0.3, middle + 0.08, CONT, CONT_SPACE + 0.02)
 tap_y = (vss_bottom + vss_top) / 2

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .fourier import phasor
-from .spiceout import SpiceOutputError, read_wrdata
+from .spiceout import SpiceOutputError, read_waveforms
 
 FREQUENCY = 500e6
 PERIODS = 5
@@ -82,18 +82,13 @@ def read_levels(path):
 
 def fundamentals(path, frequency=FREQUENCY, periods=PERIODS, vectors=VECTORS):
     """Peak amplitude of the fundamental of each vector over the last whole periods of a wrdata file."""
-    time, data = read_wrdata(path)
-    for name in vectors:
-        if name not in data:
-            raise SpiceOutputError(f"{path}: no vector '{name}' (has {', '.join(data)})")
-        if np.iscomplexobj(data[name]):
-            raise SpiceOutputError(f"{path}: vector '{name}' is complex, not a transient waveform")
+    time, waveforms = read_waveforms(path, vectors)
 
     # take the window back from the end of the record
     t_stop = time[-1]
     t_start = t_stop - periods / frequency
     try:
-        return [float(abs(phasor(time, data[name], frequency, t_start, t_stop))) for name in vectors]
+        return [float(abs(phasor(time, waveform, frequency, t_start, t_stop))) for waveform in waveforms]
     except ValueError as error:
         raise SpiceOutputError(f"{path}: {error}") from None
 

@@ -90,7 +90,7 @@ def tone_sources(node):
     ])
 
 
-def deck(title, circuit, output, data_file, header, netlist=None, prelude="", probes=()):
+def deck(title, circuit, output, data_file, header, netlist=None, prelude="", probes=(), target=TARGET):
     """A whole level-search deck around circuit, which must use tone_sources.
 
     header is the file of the corner's models, temperature and supply.
@@ -104,7 +104,7 @@ def deck(title, circuit, output, data_file, header, netlist=None, prelude="", pr
         lines.append(f".include {netlist}")
     lines += [".option method=gear reltol=1e-4", circuit]
     control = CONTROL.format(
-        low=f"{TONE_LOW:.0f}", high=f"{TONE_HIGH:.0f}", target=TARGET, output=output,
+        low=f"{TONE_LOW:.0f}", high=f"{TONE_HIGH:.0f}", target=target, output=output,
         settle=f"{SETTLE:.3e}", stop=f"{STOP:.3e}", data=data_file,
         prelude=f"\n* DC point\nop\n{prelude}\n" if prelude else "",
         probes="".join(f" {probe}" for probe in probes),
@@ -112,31 +112,32 @@ def deck(title, circuit, output, data_file, header, netlist=None, prelude="", pr
     return "\n".join(lines) + "\n" + control
 
 
-def check_levels(tone_low, tone_high, where=""):
-    """Raise LevelError unless both output tones are within TOLERANCE of TARGET."""
+def check_levels(tone_low, tone_high, where="", target=TARGET):
+    """Raise LevelError unless both output tones are within TOLERANCE of target."""
     for tone in (tone_low, tone_high):
-        if not abs(tone / TARGET - 1) <= TOLERANCE:
+        if not abs(tone / target - 1) <= TOLERANCE:
             raise LevelError(
                 f"{where}: output tones {tone_low * 1e3:.2f} mV and {tone_high * 1e3:.2f} mV, "
-                f"more than {TOLERANCE:.0%} from {TARGET * 1e3:.0f} mV")
+                f"more than {TOLERANCE:.0%} from {target * 1e3:.1f} mV")
 
 
-def run(folder, title, circuit, output, header, netlist=None, prelude="", probes=()):
-    """Run one level search and return IMD3 at the target level.
+def run(folder, title, circuit, output, header, netlist=None, prelude="", probes=(), target=TARGET, osdi=()):
+    """Run one level search and return IMD3 at the target level per tone.
 
     The result carries the figures that the deck echoed and the path of the
-    written waveforms, which hold the probes too.
+    written waveforms, which hold the probes too. osdi lists compiled
+    Verilog-A models that the circuit uses.
 
-    Raises LevelError when a final tone is more than TOLERANCE from TARGET.
+    Raises LevelError when a final tone is more than TOLERANCE from target.
     """
     folder = Path(folder)
     if header and not Path(header).is_file():
         raise spicerun.SimulationError(f"{title}: corner header {header} does not exist")
     data = "tones.txt"
-    text = deck(title, circuit, output, data, header, netlist, prelude, probes)
-    figures = spicerun.run_deck(folder, text)
+    text = deck(title, circuit, output, data, header, netlist, prelude, probes, target)
+    figures = spicerun.run_deck(folder, text, osdi)
     result = imd3_file(folder / data, f"v({output})", TONE_LOW, TONE_HIGH, SETTLE)
-    check_levels(result.tone1, result.tone2, str(folder))
+    check_levels(result.tone1, result.tone2, str(folder), target)
     return Result(
         imd3_dbc=result.imd3_dbc,
         tone_low_mv=result.tone1 * 1e3,

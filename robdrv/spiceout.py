@@ -101,6 +101,17 @@ def read_wrdata(path):
     return scale.copy(), vectors
 
 
+def read_waveforms(path, names):
+    """Time and the named real vectors of a transient wrdata file."""
+    time, data = read_wrdata(path)
+    for name in names:
+        if name not in data:
+            raise SpiceOutputError(f"{path}: no vector '{name}' (has {', '.join(data)})")
+        if np.iscomplexobj(data[name]):
+            raise SpiceOutputError(f"{path}: vector '{name}' is complex, not a transient waveform")
+    return time, [data[name] for name in names]
+
+
 def write_wrdata(path, scale_name, scale, vectors, comment=None):
     """Write vectors in the layout of wrdata, complex ones as two columns."""
     names = [scale_name]

@@ -68,11 +68,19 @@ def signoff_header():
     return header
 
 
-def run_deck(folder, deck):
-    """Run one deck in its own folder and return the figures that it echoed."""
+def run_deck(folder, deck, osdi=()):
+    """Run one deck in its own folder and return the figures that it echoed.
+
+    osdi lists more compiled Verilog-A models to load beside the kit's.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=pdk_root() / OSDI))
+    init = SPICEINIT.format(osdi=pdk_root() / OSDI)
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SimulationError(f"compiled model {path} does not exist")
+        init += f"osdi {Path(path).resolve()}\n"
+    (folder / ".spiceinit").write_text(init)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(
         ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True

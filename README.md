@@ -14,6 +14,10 @@ Every unit is current-defined. Its NMOS gate is self-biased through R_BIG, R_F2 
      bias: R_REF + diode NMOS ── VBN ── sink gate
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, every row at every corner and the main curves. The behavioural model is `model/robdrv.va`.
+
+robdrv has no logic, so nothing in it goes through the kit's OpenROAD flow and no configuration of kind block exists.
+
 ## Results
 
 The figures below come from `signoff run signoff/robdrv.toml` in the CI run of this revision on a clean clone (`bash .ci/run`, 8 cores), whose verdict was SIGNOFF OPEN: every binding row was met at every corner except the ones on the pending list. Each cell gives the driver with the core's capacitance-only extraction from the drawn layout, and in parentheses the same bench with the core's schematic, from `signoff sim signoff/robdrv.toml BENCH --schematic --samples 0` on the same revision. That schematic has no wire-load estimates any more, because the drawn core replaced them. The mismatch run was made with the extracted core only. The input stage, follower, bias and reference are schematics with estimated wire loads in both. Gain is output voltage over input-pin voltage, with a 50 ohm source and 1 pF on OUT.
@@ -34,13 +38,17 @@ The figures below come from `signoff run signoff/robdrv.toml` in the CI run of t
 | start-up settling (us) | at most 5 | 1.20 (1.20) | 1.16 (1.16) | 1.38 (1.38) | 1.01 (1.01) | met |
 | peaking above the 500 MHz gain (dB), project row | at most 1 | 0.25 (0.26) | 0.23 (0.24) | 0.28 (0.28) | 0.26 (0.27) | met |
 | IMD3 improvement from the active load (dB) | at least 3 | | -5.08 to -1.62 (-5.09 to -1.62) | | | not met, pending |
-| model agreement on IMD3 (dB) | at most 3 | | | | | not built, pending |
+| model agreement on IMD3 (dB) | at most 3 | 0.62 | 0.10 | 0.68 | 0.64 | met |
+| model small-signal gain at 500 MHz (dB), project row | at least 12 | 15.98 | 13.98 | 15.21 | 16.56 | met |
+| follower bias current (mA), project row | at least 2 | 4.09 | 3.05 | 3.02 | 5.53 | met |
 | stretch: IMD3 at tt (dBc) | at most -42 | -47.5 (-47.5) | | | | met |
 | stretch: upper -3 dB edge at tt (MHz) | at least 1500 | 2419 (2433) | | | | met |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, low resistors, high capacitors), ss_hot (1.08 V, 105 C, high resistors and capacitors) and ff_cold (1.32 V, -40 C, low resistors and capacitors). The active-load improvement is taken at ss process with the ss_cold passives at 1.08 and 1.32 V and at -40 and 105 C: it reads -5.08, -6.87, -1.62 and -2.05 dB at (1.08 V, -40 C), (1.32 V, -40 C), (1.08 V, 105 C) and (1.32 V, 105 C). The load makes IMD3 worse at all four points. The design notes record three attempts at the row and an IMD3 split by block and by term, which show the load's third-order products adding to stage 2's instead of cancelling them.
 
 The drawn core is checked by `signoff run signoff/robdrv_core.toml` in the same CI run: DRC and LVS are clean, the planted drain-contact fault is caught by LVS, and stage 2's gain on the extracted core (the core_a2 row, at least 3.5) is 4.58, 3.90 and 4.86 at tt, ss_cold and ff_cold. signoff holds that row open, and it is listed as pending, because the reference, follower and bias that the core's bench needs are not drawn.
+
+The driver's configuration plants two circuit faults in copies of the project, and the faults check of the same CI run shows each caught by the row that it aims at: R_F2 instanced as rsil at the same size, in the schematic and the layout, fails the model's gain row (model_gain, -5.16 to -3.02 dB against 12), and the follower sink mirrored at a quarter of its ratio fails follower_current (0.80 to 1.45 mA against 2). The quarter sink, planted once, failed no row of the specification (design notes, Planted circuit faults), so the follower's bias current got a row of its own.
 
 The same run prints more figures at each corner (tt, ss_cold, ss_hot, ff_cold): the reference current (8.35, 6.78, 9.10 and 7.72 uA), the gate swing over the pair overdrive of the load (1.27, 1.62, 1.13 and 1.39) and of stage 2 (0.30, 0.46, 0.29 and 0.31), min abs(1 + T) of the R_F2 loop (0.84, 0.82, 0.84 and 0.84), and A2 (4.58, 3.90, 4.26 and 4.86).
 
@@ -65,11 +73,11 @@ The same run prints more figures at each corner (tt, ss_cold, ss_hot, ff_cold): 
 | robdrv_unit | `cells/robdrv_unit.sp` | the unit inverter, NMOS 5 um and PMOS 11 um at L = 0.2 um |
 | robdrv | `cells/robdrv.sp` | top level, closes the three loops |
 
-The core is drawn by `layout/robdrv_core.py` with the kit's PCells (138 by 112 um, picture in `doc/robdrv_core.png`). It is clean in DRC and LVS, and every driver bench simulates its capacitance-only extraction. The other blocks are schematics with estimated wire loads.
+The core is drawn by `layout/robdrv_core.py` with the kit's PCells (138 by 115 um, picture in `doc/robdrv_core.png`). It is clean in DRC and LVS, and every driver bench simulates its capacitance-only extraction. The other blocks are schematics with estimated wire loads.
 
 ## Using it
 
-You need a machine with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 or newer, GNU make and the project's sign-off command `signoff`. `signoff` judges every bench against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+You need a machine with ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 or newer, GNU make and the project's sign-off command `signoff`. `signoff` judges every bench against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
 On a fresh machine two commands do all the set-up, each creating the Python environment in `.venv` first:
 
@@ -92,6 +100,9 @@ Records that are not part of CI are make targets, and each writes its table unde
 | `make unit-sweep` | length sweep of the self-biased unit of the first cut (`doc/unit_sweep.rst`) |
 | `make floor` | the level search on a resistive divider, its numerical floor |
 | `make layout-png` | the picture of the drawn core |
+| `make model` | the model compiled with OpenVAF into `build/model/robdrv.osdi` |
+| `make sweetspot` | IMD3 against output level at tt, model with and without the load and transistor points (`doc/sweetspot.rst`, `doc/sweetspot.png`) |
+| `make datasheet` | the datasheet's plots: the sweet spot, the core's picture and the gain at the four corners (`doc/datasheet_gain.png`) |
 
 A whole CI run (`bash .ci/run` on a clean clone with an empty HOME: set-up, the measurement tests, the core's layout and `signoff run` on both configurations) took 9 min 3 s on 8 cores and 36 min 47 s with `taskset -c 0,1` on two of them, the latter while lighter single benches ran on the other six cores. Most of it is the 34 two-tone level searches of the driver's configuration; the core's configuration, with DRC, LVS, extraction, its three corners and the planted fault, takes about 15 s.
 
@@ -99,13 +110,15 @@ A whole CI run (`bash .ci/run` on a clean clone with an empty HOME: set-up, the 
 
 | bench | kind | figures |
 |---|---|---|
-| ac | deck | gain at 500 MHz, band edges, peaking, A2 and k A2^3 |
+| ac | deck | gain at 500 MHz, band edges, peaking, A2 and k A2^3, the follower's bias current |
 | tone | deck | gain of a 500 MHz tone at 15 mV on the pin, supply power |
 | twotone | command | IMD3 at 100 mV per tone, tone levels, gate swings over the pair overdrive |
 | loadbenefit | command | IMD3 with and without the load at equal level, the follower's own IMD3, gain and peaking without the load, improvement |
 | stability | deck with post | worst phase margin over the downward unity crossings of the R_F2, R_BIG and R_FC loops, min abs(1 + T), loop gain at 500 MHz |
 | compression | deck with post | output 1 dB compression at 500 MHz from the phasors of each level's waveforms |
 | startup | deck with post | settling after a 1 us supply ramp, idle current, the reference current at the end |
+| model | command | a1 and f_out from the AC gain, a3, a5 and f_nl from a 500 MHz single-tone sweep, the model's and the transistors' IMD3 at 100 mV per tone, imd3_error_db |
+| modelgain | command | a1 and f_out from the AC gain, and the model's small-signal gain at 500 MHz from an AC run of the model |
 | core | deck (`signoff/robdrv_core.toml`) | stage 2 gain on the extracted core, biased by the reference |
 
 Every bench that starts from the DC point prints the reference current and fails below 4.3 uA, 80% of its lowest design value (5.37 uA at ss, -40 C, 1.08 V with high resistors, `doc/reference.rst`). This catches a DC point in the reference's zero-current state. The two-tone benches set each output tone to 100 mV within 1% inside one ngspice session. They start from the level that the AC gain predicts, correct it once, and change the sources with `alter` so that a mismatch sample keeps its devices. The measurement code is the Python package in `robdrv/`, tested by `pytest` with inputs in `tests/cases/`.
