@@ -118,11 +118,14 @@ Performance
 -----------
 
 The figures come from the CI run of ``signoff run signoff/robdrv.toml`` on a
-clean clone of this revision, whose verdict was SIGNOFF OPEN. Each cell gives
-the driver with the core's capacitance-only extraction from the drawn layout.
-Where the same bench with the core's schematic
-(``signoff sim signoff/robdrv.toml BENCH --schematic --samples 0`` on the same
-revision) gives a different figure, that figure follows in parentheses. The
+clean clone of revision 93ea597, whose verdict was SIGNOFF OPEN. Later
+revisions change only the documents. Each cell gives the driver with the
+core's capacitance-only extraction from the drawn layout. Where the same bench
+with the core's schematic
+(``signoff sim signoff/robdrv.toml BENCH --schematic --samples 0`` on revision
+c184d15, whose schematics are the same) gives a different figure, that figure
+follows in parentheses. The model and follower rows were not run on the
+schematic. The
 mismatch run was made with the extracted core only. The input stage, follower,
 bias and reference are schematics with estimated wire loads in both.
 
@@ -167,9 +170,9 @@ Stretch rows are printed and gate nothing.
    * - upper -3 dB edge (MHz)
      - at least 1000
      - 2419 (2433)
-     - 2461 (2499)
+     - 2460 (2499)
      - 1994 (2013)
-     - 2855 (2859)
+     - 2854 (2859)
      - met
    * - IMD3, tones at 475 and 500 MHz, 100 mV peak each at OUT (dBc)
      - at most -36
@@ -375,7 +378,8 @@ The model bench fits the parameters at each corner from the transistors with
 the core extracted: a1 and f_out from the AC gain between 100 MHz and 1 GHz,
 and a3, a5 and f_nl from the complex gain of a 500 MHz tone with the output at
 20 to 200 mV peak. The fit never sees a two-tone result. Each figure below is
-from the CI run named under Performance.
+from the CI run named under Performance, and the same as
+``signoff sim signoff/robdrv.toml model --samples 0`` gives.
 
 .. list-table::
    :header-rows: 1

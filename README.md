@@ -20,14 +20,14 @@ robdrv has no logic, so nothing in it goes through the kit's OpenROAD flow and n
 
 ## Results
 
-The figures below come from `signoff run signoff/robdrv.toml` in the CI run of this revision on a clean clone (`bash .ci/run`, 8 cores), whose verdict was SIGNOFF OPEN: every binding row was met at every corner except the ones on the pending list. Each cell gives the driver with the core's capacitance-only extraction from the drawn layout, and in parentheses the same bench with the core's schematic, from `signoff sim signoff/robdrv.toml BENCH --schematic --samples 0` on the same revision. That schematic has no wire-load estimates any more, because the drawn core replaced them. The mismatch run was made with the extracted core only. The input stage, follower, bias and reference are schematics with estimated wire loads in both. Gain is output voltage over input-pin voltage, with a 50 ohm source and 1 pF on OUT.
+The figures below come from `signoff run signoff/robdrv.toml` in the CI run of revision 93ea597 on a clean clone (`bash .ci/run`, 8 cores), whose verdict was SIGNOFF OPEN: every binding row was met at every corner except the ones on the pending list. Later revisions change only the documents. Each cell gives the driver with the core's capacitance-only extraction from the drawn layout, and in parentheses the same bench with the core's schematic, from `signoff sim signoff/robdrv.toml BENCH --schematic --samples 0` on revision c184d15, whose schematics are the same. The model and follower rows have no schematic figure. That schematic has no wire-load estimates any more, because the drawn core replaced them. The mismatch run was made with the extracted core only. The input stage, follower, bias and reference are schematics with estimated wire loads in both. Gain is output voltage over input-pin voltage, with a 50 ohm source and 1 pF on OUT.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | gain at 500 MHz (dB) | at least 12 | 15.98 (15.96) | 13.98 (13.96) | 15.21 (15.19) | 16.56 (16.54) | met |
 | 500 MHz tone gain (dB) | at least 12 | 15.95 (15.93) | 13.95 (13.93) | 15.17 (15.15) | 16.52 (16.50) | met |
 | lower -3 dB edge (MHz) | at most 40 | 1.78 (1.78) | 1.79 (1.79) | 1.45 (1.46) | 2.19 (2.19) | met |
-| upper -3 dB edge (MHz) | at least 1000 | 2419 (2433) | 2461 (2499) | 1994 (2013) | 2855 (2859) | met |
+| upper -3 dB edge (MHz) | at least 1000 | 2419 (2433) | 2460 (2499) | 1994 (2013) | 2854 (2859) | met |
 | IMD3 at 100 mV per tone (dBc) | at most -36 | -47.5 (-47.5) | -45.5 (-45.4) | -43.6 (-43.6) | -48.2 (-48.1) | met |
 | IMD3 over 30 mismatch samples at tt (dBc) | at most -36 | worst -47.3 | | | | met |
 | R_F2 loop phase margin (deg) | at least 45 | 90.2 (90.9) | 86.7 (87.3) | 89.9 (90.5) | 90.9 (91.7) | met |
@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/robdrv.toml` in the CI run of t
 | supply power (mW) | at most 24 | 12.33 (12.33) | | | | met |
 | start-up settling (us) | at most 5 | 1.20 (1.20) | 1.16 (1.16) | 1.38 (1.38) | 1.01 (1.01) | met |
 | peaking above the 500 MHz gain (dB), project row | at most 1 | 0.25 (0.26) | 0.23 (0.24) | 0.28 (0.28) | 0.26 (0.27) | met |
-| IMD3 improvement from the active load (dB) | at least 3 | | -5.08 to -1.62 (-5.09 to -1.62) | | | not met, pending |
+| IMD3 improvement from the active load (dB) | at least 3 | | -6.87 to -1.62 | | | not met, pending |
 | model agreement on IMD3 (dB) | at most 3 | 0.62 | 0.10 | 0.68 | 0.64 | met |
 | model small-signal gain at 500 MHz (dB), project row | at least 12 | 15.98 | 13.98 | 15.21 | 16.56 | met |
 | follower bias current (mA), project row | at least 2 | 4.09 | 3.05 | 3.02 | 5.53 | met |
@@ -104,7 +104,7 @@ Records that are not part of CI are make targets, and each writes its table unde
 | `make sweetspot` | IMD3 against output level at tt, model with and without the load and transistor points (`doc/sweetspot.rst`, `doc/sweetspot.png`) |
 | `make datasheet` | the datasheet's plots: the sweet spot, the core's picture and the gain at the four corners (`doc/datasheet_gain.png`) |
 
-A whole CI run (`bash .ci/run` on a clean clone with an empty HOME: set-up, the measurement tests, the core's layout and `signoff run` on both configurations) took 9 min 3 s on 8 cores and 36 min 47 s with `taskset -c 0,1` on two of them, the latter while lighter single benches ran on the other six cores. Most of it is the 34 two-tone level searches of the driver's configuration; the core's configuration, with DRC, LVS, extraction, its three corners and the planted fault, takes about 15 s.
+A whole CI run (`bash .ci/run` on a clean clone of revision 93ea597 with an empty HOME: set-up, the measurement tests, the model, the core's layout and `signoff run` on both configurations with their planted faults) took 12 min 2 s on 8 cores and 47 min 51 s with `taskset -c 0,1` on two of them, with the other six cores idle. CI aims at 30 minutes on its 8 cores. Most of the time is the 34 two-tone level searches of the driver's configuration and the model bench's four single-tone sweeps (about 4 CPU-minutes a corner); the core's configuration, with DRC, LVS, extraction, its three corners and the planted fault, takes about 15 s.
 
 ## Benches
 
