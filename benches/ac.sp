@@ -8,6 +8,13 @@ rsrc src in 50
 xdut vdd 0 in out robdrv
 cload out 0 1p
 
+* load bias probe
+* A unit outside the driver with its gates on VBNL and VBPL and its drain held
+* at OUT2 carries the load's DC currents, which the extracted core does not
+* name. Its gates draw no DC current and its drain source only senses OUT2.
+xprobe vdd 0 xdut.vbnl xdut.vbpl probe robdrv_unit
+eprobe probe 0 xdut.out2 0 1
+
 .control
 * reference current at the DC point
 op
@@ -21,6 +28,26 @@ end
 * follower bias current at the DC point
 let follower_ma = 1e3 * @n.xdut.xfollower.xsink.nsg13_lv_nmos[ids]
 echo "follower_ma = $&follower_ma"
+
+* active load bias at the DC point
+let unit_ua = 1e6 * abs(@n.xdut.xinput.xs1u1.xn.nsg13_lv_nmos[ids])
+let load_nmos_ua = 1e6 * abs(@n.xprobe.xn.nsg13_lv_nmos[ids])
+let load_pmos_ua = 1e6 * abs(@n.xprobe.xp.nsg13_lv_pmos[ids])
+let load_balance = load_pmos_ua / load_nmos_ua
+let load_density = load_nmos_ua / unit_ua
+let vbpl_v = v(xdut.vbpl)
+let vbnl_v = v(xdut.vbnl)
+let load_pmos_margin_v = abs(@n.xprobe.xp.nsg13_lv_pmos[vds]) - abs(@n.xprobe.xp.nsg13_lv_pmos[vdss])
+let load_nmos_margin_v = abs(@n.xprobe.xn.nsg13_lv_nmos[vds]) - abs(@n.xprobe.xn.nsg13_lv_nmos[vdss])
+echo "unit_ua = $&unit_ua"
+echo "load_nmos_ua = $&load_nmos_ua"
+echo "load_pmos_ua = $&load_pmos_ua"
+echo "load_balance = $&load_balance"
+echo "load_density = $&load_density"
+echo "vbpl_v = $&vbpl_v"
+echo "vbnl_v = $&vbnl_v"
+echo "load_pmos_margin_v = $&load_pmos_margin_v"
+echo "load_nmos_margin_v = $&load_nmos_margin_v"
 
 ac dec 50 10k 20g
 

@@ -23,10 +23,10 @@ xdut vdd 0 in out robdrv
 
 WITHOUT_LOAD = """
 xinput vdd 0 in x x vbp robdrv_input
-xcore vdd 0 x x out2 lf lf vbp robdrv_core
+xcore vdd 0 x x out2 lf lf vbp vbpl vbnl robdrv_core
 xfollower vdd 0 out2 out vbn robdrv_follower
 xbias vdd 0 vbn robdrv_bias
-xgmref vdd 0 vbp robdrv_gmref
+xgmref vdd 0 vbp vbpl vbnl robdrv_gmref
 """
 
 FOLLOWER = """

@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 vsm srcm 0 dc 0
 rsm srcm inm 50
 xinm vdd 0 inm xm xm vbpm robdrv_input
-xcorem vdd 0 xm pm outm2 outm2 outm2 vbpm robdrv_core
-xrefm vdd 0 vbpm robdrv_gmref
+xcorem vdd 0 xm pm outm2 outm2 outm2 vbpm vbplm vbnlm robdrv_core
+xrefm vdd 0 vbpm vbplm vbnlm robdrv_gmref
 vpm pm xm dc 0 ac 1
 ipm 0 pm dc 0 ac 0
 xfollm vdd 0 outm2 outm vbnm robdrv_follower
@@ -22,8 +22,8 @@ rsi srci ini 50
 xini vdd 0 ini xi pi vbpi robdrv_input
 vpi pi xi dc 0 ac 1
 ipi 0 pi dc 0 ac 0
-xcorei vdd 0 xi xi outi2 outi2 outi2 vbpi robdrv_core
-xrefi vdd 0 vbpi robdrv_gmref
+xcorei vdd 0 xi xi outi2 outi2 outi2 vbpi vbpli vbnli robdrv_core
+xrefi vdd 0 vbpi vbpli vbnli robdrv_gmref
 xfolli vdd 0 outi2 outi vbni robdrv_follower
 xbiasi vdd 0 vbni robdrv_bias
 cloadi outi 0 1p
@@ -31,9 +31,9 @@ cloadi outi 0 1p
 * R_FC loop, probe between core LF and OUT2
 vsl srcl 0 dc 0
 rsl srcl inl 50
-xinl vdd 0 inl xl xl vbpl robdrv_input
-xcorel vdd 0 xl xl outl2 outl2 pl vbpl robdrv_core
-xrefl vdd 0 vbpl robdrv_gmref
+xinl vdd 0 inl xl xl vbpll robdrv_input
+xcorel vdd 0 xl xl outl2 outl2 pl vbpll vbpll2 vbnll robdrv_core
+xrefl vdd 0 vbpll vbpll2 vbnll robdrv_gmref
 vpl pl outl2 dc 0 ac 1
 ipl 0 pl dc 0 ac 0
 xfolll vdd 0 outl2 outl vbnl robdrv_follower

@@ -1,6 +1,6 @@
 * robdrv g_m reference
 
-.subckt robdrv_gmref VDD VSS VBP
+.subckt robdrv_gmref VDD VSS VBP VBPL VBNL
 
 * beta multiplier, 1:8 NMOS pair
 * Wide devices at about 0.5 uA/um keep both branches inside 1.08 V at -40 C.
@@ -31,9 +31,34 @@ xpd VBP VBP VDD VDD sg13_lv_pmos w=11u l=0.2u ng=2
 * 4 pF to VDD holds VBP, which every R_b returns to
 xcvbp VBP VDD cap_cmim w=52e-6 l=52e-6
 
+* active load bias at m = 6 times the unit current
+* Each diode is one finger of the unit device at m/2 unit currents, so it has the load's density.
+* Both are level-shifted, with the feed in the diode's drain and the gate set from that drain, so
+* no current source sits on VBNL or VBPL and each diode's drain sits near OUT2, like the load's.
+* m/2 unit PMOS on VBP feed the VBNL diode
+xmfn DN VBP VDD VDD sg13_lv_pmos w=33u l=0.2u ng=6
+xdn DN VBNL VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1
+* VBNL halfway from DN to VDD, 150 kohm each, keeps the feed saturated at 1.08 V and 105 C
+xrsn1 VDD VBNL VSS rppd w=0.5e-6 l=48e-6 b=5
+xrsn2 VBNL DN VSS rppd w=0.5e-6 l=48e-6 b=5
+* 3 pF to the load NMOS's source
+xcvbnl VBNL VSS cap_cmim w=45e-6 l=45e-6
+* one unit NMOS finger on VBNL sinks the VBPL diode's current from DPL
+xmfp DPL VBNL VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1
+xdp DPL VBPL VDD VDD sg13_lv_pmos w=5.5u l=0.2u ng=1
+* minimum-length follower puts VBPL a V_GS below DPL, and its higher threshold keeps DPL near OUT2 at 105 C
+xsf VDD DPL VBPL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrsf VBPL VSS VSS rppd w=0.5e-6 l=48e-6 b=5
+* 3 pF to the load PMOS's source
+xcvbpl VBPL VDD cap_cmim w=45e-6 l=45e-6
+
 * estimated wire loads, block not drawn yet
 cvn VN VSS 10f
 cvpg VPG VSS 10f
 cvbp VBP VSS 30f
+cvbpl VBPL VSS 20f
+cvbnl VBNL VSS 20f
+cdn DN VSS 10f
+cdpl DPL VSS 10f
 
 .ends robdrv_gmref

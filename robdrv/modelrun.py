@@ -26,10 +26,10 @@ DRIVERS = {
     ),
     "noload": (
         "xinput vdd 0 in x x vbp robdrv_input\n"
-        "xcore vdd 0 x x out2 lf lf vbp robdrv_core\n"
+        "xcore vdd 0 x x out2 lf lf vbp vbpl vbnl robdrv_core\n"
         "xfollower vdd 0 out2 out vbn robdrv_follower\n"
         "xbias vdd 0 vbn robdrv_bias\n"
-        "xgmref vdd 0 vbp robdrv_gmref\n",
+        "xgmref vdd 0 vbp vbpl vbnl robdrv_gmref\n",
         "xgmref",
     ),
 }

@@ -56,7 +56,7 @@ TRIP = """* reference start-up trip point
 .include {cells}/robdrv_gmref.sp
 vdd vdd 0 {{vdd}}
 vgate gate 0 {{vdd}}
-xref vdd 0 vbp robdrv_gmref
+xref vdd 0 vbp vbpl vbnl robdrv_gmref
 vhold xref.vpg gate 0
 .control
 set wr_singlescale
