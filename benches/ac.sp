@@ -6,7 +6,10 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
 xdut vdd 0 in out robdrv
-cload out 0 1p
+
+* 1 pF unless a row's at sets cload, whose .param signoff places after this one
+.param cload=1p
+cload out 0 {cload}
 
 .control
 * reference current at the DC point
