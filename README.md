@@ -110,7 +110,7 @@ A whole CI run (`bash .ci/run` on a clean clone of revision 93ea597 with an empt
 
 | bench | kind | figures |
 |---|---|---|
-| ac | deck | gain at 500 MHz, band edges, peaking, A2 and k A2^3, the follower's bias current |
+| ac | deck | gain at 500 MHz, band edges, peaking, A2 and k A2^3, the follower's bias current, into the load that a row's `cload` sets (1 pF otherwise) |
 | tone | deck | gain of a 500 MHz tone at 15 mV on the pin, supply power |
 | twotone | command | IMD3 at 100 mV per tone, tone levels, gate swings over the pair overdrive |
 | loadbenefit | command | IMD3 with and without the load at equal level, the follower's own IMD3, gain and peaking without the load, improvement |
@@ -119,6 +119,10 @@ A whole CI run (`bash .ci/run` on a clean clone of revision 93ea597 with an empt
 | startup | deck with post | settling after a 1 us supply ramp, idle current, the reference current at the end |
 | model | command | a1 and f_out from the AC gain, a3, a5 and f_nl from a 500 MHz single-tone sweep, the model's and the transistors' IMD3 at 100 mV per tone, imd3_error_db |
 | modelgain | command | a1 and f_out from the AC gain, and the model's small-signal gain at 500 MHz from an AC run of the model |
+| inputz | deck | impedance into IN at 500 MHz as parallel R and C, S11 against 50 ohm |
+| psrr | deck | gain from VDD to OUT at 500 MHz with the source AC-grounded, as a rejection (positive when OUT moves less than VDD) and referred to the input |
+| noise | command | output noise density and noise figure at 500 MHz from `.noise` on the sparse solver, the source's noise against 4kTR times the gain squared, the kit resistors' share |
+| harmonics | command | HD2 and HD3 of a 500 MHz tone at 200 mV peak on OUT, the level set within 1% in one ngspice session |
 | core | deck (`signoff/robdrv_core.toml`) | stage 2 gain on the extracted core, biased by the reference |
 
 Every bench that starts from the DC point prints the reference current and fails below 4.3 uA, 80% of its lowest design value (5.37 uA at ss, -40 C, 1.08 V with high resistors, `doc/reference.rst`). This catches a DC point in the reference's zero-current state. The two-tone benches set each output tone to 100 mV within 1% inside one ngspice session. They start from the level that the AC gain predicts, correct it once, and change the sources with `alter` so that a mismatch sample keeps its devices. The measurement code is the Python package in `robdrv/`, tested by `pytest` with inputs in `tests/cases/`.
