@@ -3,8 +3,8 @@ robdrv core stage 2 gain
 vdd vdd 0 {vdd}
 
 * core as in the driver, with its own bias and output follower
-xdut vdd 0 x x out2 out2 out2 vbp robdrv_core
-xgmref vdd 0 vbp robdrv_gmref
+xdut vdd 0 x x out2 out2 out2 vbp vbpl vbnl robdrv_core
+xgmref vdd 0 vbp vbpl vbnl robdrv_gmref
 xfollower vdd 0 out2 out vbn robdrv_follower
 xbias vdd 0 vbn robdrv_bias
 cload out 0 1p

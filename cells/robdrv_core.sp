@@ -1,11 +1,11 @@
 * robdrv core
 
-.subckt robdrv_core VDD VSS X XF OUT2 LOAD LF VBP
+.subckt robdrv_core VDD VSS X XF OUT2 LOAD LF VBP VBPL VBNL
 
 * shunt feedback
-* R_F2: 190 ohm in ngspice at tt (170 at bcs, 211 at wcs), x = N2 g_u R_F2 near 9.
-* 12u wide so that its two contact heads are 3% of the value.
-xrf2 OUT2 XF VSS rppd w=12e-6 l=8.5e-6 b=0
+* R_F2: about 278 ohm at tt; longer than before to hold A2 against the load's conductance.
+* 12u wide so that its two contact heads are 2% of the value.
+xrf2 OUT2 XF VSS rppd w=12e-6 l=12.3e-6 b=0
 
 * stage 2, N2 = 30 units
 xs2u1 VDD VSS X XP OUT2 robdrv_unit
@@ -74,12 +74,15 @@ xcc2u29 XP X cap_cmim w=18e-6 l=18e-6
 xcc2u30 XP X cap_cmim w=18e-6 l=18e-6
 xrb2 VBP XP VSS rppd w=0.5e-6 l=12e-6 b=0
 
-* active load, NL = 1 unit
-* One unit, k = 1/30. Every larger k made IMD3 worse at the slow points (design notes).
-xldu1 VDD VSS GL GLP LOAD robdrv_unit
-* the unit's C_c and R_b, as for stage 2: 185 kohm in six bars of 60u, corner 1.8 MHz
+* active load, NL = 1 unit at m times the unit current
+* Both gates are coupled from GL and biased apart, so the load runs at m times
+* stage 2's current density, where its third-order current turns expansive.
+xldu1 VDD VSS GLN GLP LOAD robdrv_unit
+* C_cp and C_cn, the unit's 0.49 pF each, with R_bp and R_bn of 185 kohm in six bars of 60u, corners near 1.8 MHz
 xccl1 GLP GL cap_cmim w=18e-6 l=18e-6
-xrbl VBP GLP VSS rppd w=0.5e-6 l=60e-6 b=5
+xccn1 GLN GL cap_cmim w=18e-6 l=18e-6
+xrbl VBPL GLP VSS rppd w=0.5e-6 l=60e-6 b=5
+xrbn VBNL GLN VSS rppd w=0.5e-6 l=60e-6 b=5
 
 * load feedback
 * R_FC: 332 ohm at tt against one unit gate keeps its pole near 10 GHz, heads 4%

@@ -1,6 +1,6 @@
 * robdrv g_m reference
 
-.subckt robdrv_gmref VDD VSS VBP
+.subckt robdrv_gmref VDD VSS VBP VBPL VBNL
 
 * beta multiplier, 1:8 NMOS pair
 * Wide devices at about 0.5 uA/um keep both branches inside 1.08 V at -40 C.
@@ -35,5 +35,17 @@ xcvbp VBP VDD cap_cmim w=52e-6 l=52e-6
 cvn VN VSS 10f
 cvpg VPG VSS 10f
 cvbp VBP VSS 30f
+
+* density load bias, m = 6
+xmfn DN VBP VDD VDD sg13_lv_pmos w=16.5u l=0.2u ng=3
+xdn DN VBNL VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1
+xrsn1 VDD VBNL VSS rppd w=0.5e-6 l=48e-6 b=5
+xrsn2 VBNL DN VSS rppd w=0.5e-6 l=48e-6 b=5
+xcvbnl VBNL VSS cap_cmim w=45e-6 l=45e-6
+xmfp DPL VBNL VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1
+xdp DPL VBPL VDD VDD sg13_lv_pmos w=5.5u l=0.2u ng=1
+xsf VDD DPL VBPL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrsf VBPL VSS VSS rppd w=0.5e-6 l=48e-6 b=5
+xcvbpl VBPL VDD cap_cmim w=45e-6 l=45e-6
 
 .ends robdrv_gmref
