@@ -12,10 +12,11 @@ NL = 1
 NMOS = {"w": 5.0, "l": 0.2, "ng": 2}
 PMOS = {"w": 11.0, "l": 0.2, "ng": 2}
 CAP = {"w": 18.0, "l": 18.0}
-R_F2 = {"w": 12.0, "l": 8.5, "b": 0}
+R_F2_LENGTH = 12.3  # the floorplan holds 9.5 to 15 um
+R_F2 = {"w": 12.0, "l": R_F2_LENGTH, "b": 0}
 R_FC = {"w": 6.0, "l": 7.4, "b": 0}
 R_B2 = {"w": 0.5, "l": 12.0, "b": 0}
-R_BL = {"w": 0.5, "l": 60.0, "b": 5}
+R_BL = {"w": 0.5, "l": 60.0, "b": 5}  # R_bp and R_bn
 
 OUTPUT = "build/layout/robdrv_core.gds"
 
@@ -25,6 +26,7 @@ CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.18, 0.07
 VIA, VIA_SPACE, VIA_ENCLOSURE = 0.19, 0.22, 0.05
 TOPVIA, M5_TOPVIA_ENCLOSURE = 0.42, 0.1
 TM1_WIDTH, TM1_SPACE = 1.64, 1.64
+TOPVIA2, TV2_ENCLOSURE, TM2_WIDTH = 0.9, 0.5, 2.0
 WIDE_SPACE = 0.6  # Metal5 beside a plate, and TopMetal1 to another MIM
 
 # Floorplan (um)
@@ -40,7 +42,7 @@ SLOT = CAP["w"] + 2 * 0.6 + WIDE_SPACE  # one Metal5 plate and its space
 BRIDGE = 4.0
 XP_RISER = 12.0  # under the inner capacitor column on each side
 GL_RISER = 3.5  # TopMetal1 spacing from the GLP riser at the centre
-BIAS_ROWS = 4  # slots above the load capacitors, for R_bL of 61 um
+BIAS_ROWS = 4  # slots above the load capacitors, for R_bp and R_bn of 61 um
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -48,7 +50,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 
 layout = pya.Layout()
@@ -143,8 +145,10 @@ class Device:
 
 
 # check the ranges that the floorplan covers
-if not (20 <= N2 <= 40 and 1 <= NL <= 4):
-    stop(f"N2 = {N2} and NL = {NL} are outside 20 to 40 and 1 to 4")
+if not (20 <= N2 <= 40 and NL == 1):
+    stop(f"N2 = {N2} and NL = {NL}: the floorplan holds N2 of 20 to 40 and one load unit")
+if not 9.5 <= R_F2_LENGTH <= 15.0:
+    stop(f"R_F2 length {R_F2_LENGTH} um is outside the 9.5 to 15 um that the floorplan holds")
 if NMOS["ng"] != 2 or PMOS["ng"] != 2:
     stop("the unit is drawn with two fingers, one drain between two sources")
 print(f"layout: robdrv_core with N2 = {N2}, NL = {NL}")
@@ -276,10 +280,11 @@ rect("Metal3", drain(inner_left) - 0.2, out2_y - 0.25, drain(inner_right) + 0.2,
 label("OUT2", "Metal1", x_end + 1.0, out2_y)
 
 # plan the capacitor array: a stage 2 block on each side, load capacitors and bias resistors in the centre column
-rows = NL + BIAS_ROWS
+load_caps = 2 * NL
+rows = load_caps + BIAS_ROWS
 per_side = [left, N2 - left]
 side_columns = math.ceil(max(per_side) / rows)
-if min(per_side) < (NL + 1) * side_columns:
+if min(per_side) < (load_caps + 1) * side_columns:
     stop("the X and XP joints need a full capacitor row above the load capacitors")
 # keep the plates a wide space above the Metal5 landings of the gate risers
 y_slot0 = snap(math.ceil((gate_p + TOPVIA / 2 + M5_TOPVIA_ENCLOSURE + WIDE_SPACE - 0.3) / 0.1) * 0.1)
@@ -294,10 +299,12 @@ def slot(side, column, row):
     return x, y_slot0 + row * SLOT
 
 
-def bridges(x, y, right, up):
+def bridges(x, y, right, up, metals=("Metal5", "TopMetal1")):
     """Metal5 and TopMetal1 joints to the slot on the right or above."""
     half = BRIDGE / 2
     for metal, reach in (("Metal5", 0.8), ("TopMetal1", 1.58)):
+        if metal not in metals:
+            continue
         if right:
             rect(metal, x + SLOT - reach, y + SLOT / 2 - half, x + SLOT + reach, y + SLOT / 2 + half)
         if up:
@@ -306,15 +313,21 @@ def bridges(x, y, right, up):
 
 # fill each side row by row from the centre outwards, and join the plates
 filled = {(side, n % side_columns, n // side_columns) for side, count in ((-1, per_side[0]), (1, per_side[1])) for n in range(count)}
-filled |= {(0, 0, row) for row in range(NL)}
 for side, column, row in sorted(filled):
     x, y = slot(side, column, row)
     place(cap, x + 0.9, y + 0.9)
-    right = side != 0 and (side, column + side, row) in filled
-    bridges(x, y, right, (side, column, row + 1) in filled)
+    bridges(x, y, (side, column + side, row) in filled, (side, column, row + 1) in filled)
+
+# stack C_cp and C_cn in the centre column
+# Their bottom plates are joined on Metal5 alone, because the top plates are GLP and GLN.
+for row in range(load_caps):
+    x, y = slot(0, 0, row)
+    place(cap, x + 0.9, y + 0.9)
+    bridges(x, y, False, row + 1 < load_caps, metals=("Metal5",))
+side_top = y_slot0 + math.ceil(max(per_side) / side_columns) * SLOT
 
 # join X and XP across the centre column above the load capacitors
-y_cross = y_slot0 + NL * SLOT
+y_cross = y_slot0 + load_caps * SLOT
 rect("Metal5", -SLOT / 2 - 1.3, y_cross + 0.3, SLOT / 2 + 1.3, y_cross + 2.3)
 rect("TopMetal1", -SLOT / 2 - 2.08, y_cross + 1.08, SLOT / 2 + 2.08, y_cross + 3.08)
 
@@ -334,13 +347,21 @@ def plate_tab(x):
 def jumper(x_riser, x_plate):
     """Join a riser's Metal5 island to a bottom plate in TopMetal1 only.
 
-    The bottom plates have about 370 times the gate area of X and of GL. Joined below TopMetal1 they
-    would charge those gates while Metal5 is etched (Ant.b), so each plate is reached from a Metal5 tab.
+    The X bottom plates have about 370 times the gate area of X. Joined below TopMetal1 they would
+    charge those gates while Metal5 is etched (Ant.b), so each plate is reached from a Metal5 tab.
     """
     half = TM1_WIDTH / 2
     rect("TopMetal1", min(x_riser, x_plate) - half, jump_y - half, max(x_riser, x_plate) + half, jump_y + half)
     stack(x_plate, jump_y, 4, 5)
     rect("Metal5", x_plate - 0.31, jump_y, x_plate + 0.31, plate_bottom + 0.5)
+
+
+def top_via2(x, y):
+    """TopVia2 with its TopMetal1 and TopMetal2 pads."""
+    half = TOPVIA2 / 2 + TV2_ENCLOSURE
+    rect("TopMetal1", x - half, y - half, x + half, y + half)
+    rect("TopVia2", x - TOPVIA2 / 2, y - TOPVIA2 / 2, x + TOPVIA2 / 2, y + TOPVIA2 / 2)
+    rect("TopMetal2", x - TM2_WIDTH / 2, y - TM2_WIDTH / 2, x + TM2_WIDTH / 2, y + TM2_WIDTH / 2)
 
 
 # raise X at the row ends from the gate wire, and jump to the bottom plates outside the row
@@ -352,19 +373,16 @@ for x, out in ((x0 - 1.6, -1), (x_end + 1.6, 1)):
     jumper(x + out * 1.5, plate_tab(x + out * 4.5))
 label("X", "Metal3", x0 - 1.6, out2_y)
 
-# raise GLP from the load PMOS gates to the load capacitor's top plate
+# raise GLP from the load PMOS gates to the top plate of C_cp
 stack(0, gate_p, 1, 5)
 rect("TopMetal1", -TM1_WIDTH / 2, gate_p, TM1_WIDTH / 2, y_slot0 + 2.5)
 
-# raise GL from the load NMOS gates to the load capacitor's bottom plate, and take it down to R_FC
+# take GL from R_FC's lower head up to the bottom plates of C_cp and C_cn
 y_gl = vss_bottom - 0.55
-stack(0, gate_n, 1, 2)
-rect("Metal3", -0.2, gate_n - 0.2, GL_RISER + 0.2, gate_n + 0.2)
-stack(GL_RISER, gate_n, 2, 3)
-rect("Metal4", GL_RISER - 0.2, gate_n, GL_RISER + 0.2, jump_y)
+stack(GL_RISER, y_gl, 2, 3)
+rect("Metal4", GL_RISER - 0.2, y_gl, GL_RISER + 0.2, jump_y)
 stack(GL_RISER, jump_y, 3, 5)
 jumper(GL_RISER, GL_RISER + 3.0)
-rect("Metal3", -0.25, y_gl - 0.25, 0.25, gate_n)
 
 # place R_FC left of the rows, GL at its lower head and LF at its upper head
 fc_x = x0 - SIDE - 1.3 - R_FC["w"] - 0.2
@@ -374,37 +392,58 @@ head = (fc_x + 0.02, fc_y - 0.43, fc_x + R_FC["w"] - 0.02, fc_y - 0.13)
 rect("Metal2", *head)
 vias("Via1", *head)
 vias("Via2", *head)
-rect("Metal3", fc_x + 0.02, y_gl - 0.25, 0.25, y_gl + 0.25)
+rect("Metal3", fc_x + 0.02, y_gl - 0.25, GL_RISER + 0.2, y_gl + 0.25)
 label("LF", "Metal1", fc_x + R_FC["w"] / 2, fc_y + R_FC["l"] + 0.28)
 
 # place R_F2 right of the rows, turned so that OUT2 meets its left head and XF is its right head
 place(r_f2, f2_x, out2_y + R_F2["w"] / 2, 3)
 label("XF", "Metal1", f2_x + R_F2["l"] + 0.28, out2_y)
 
-# place the bias resistors in the centre column, heads down
+# place the bias resistors in the centre column, heads down: R_bp, R_bn, R_b2
 bias_y = y_cross + 3.49
-bl_x, b2_x, vbp_x = -2.0, 4.0, 3.0
-place(r_bl, bl_x, bias_y)
+bp_x, bn_x, b2_x = -9.0, -3.6, 4.0
+vbpl_x, vbnl_x, vbp_x = -4.35, 1.5, 3.0
+gln_x = bn_x + 0.25
+for x in (bp_x, bn_x):
+    place(r_bl, x, bias_y)
 place(r_b2, b2_x, bias_y)
 head_y = bias_y - 0.28
 b2_top = bias_y + R_B2["l"] + 0.28
+array_top = snap(max(side_top, bias_y + r_bl.dbbox().top + 0.5))
 
 # join R_b2's lower head to XP at the TopMetal1 joint
 stack(b2_x + 0.25, head_y, 0, 5)
 rect("TopMetal1", b2_x + 0.25 - TM1_WIDTH / 2, y_cross + 1.08, b2_x + 0.25 + TM1_WIDTH / 2, head_y)
 
-# take R_bL's left head to GLP on Metal3, down the centre column
-stack(bl_x + 0.25, head_y, 0, 2)
-rect("Metal3", bl_x + 0.05, gate_p - 0.2, bl_x + 0.45, head_y)
-rect("Metal3", bl_x + 0.05, gate_p - 0.2, 0.2, gate_p + 0.2)
+# take R_bp's left head to GLP on Metal3, down the centre column
+stack(bp_x + 0.25, head_y, 0, 2)
+rect("Metal3", bp_x + 0.05, gate_p - 0.2, bp_x + 0.45, head_y)
+rect("Metal3", bp_x + 0.05, gate_p - 0.2, 0.2, gate_p + 0.2)
 
-# join R_bL's right head and R_b2's upper head to VBP, which leaves at the array's upper edge
-array_top = y_slot0 + rows * SLOT
-stack(bl_x + 3.65, head_y, 0, 1)
-stack(b2_x + 0.25, b2_top, 0, 1)
-rect("Metal2", bl_x + 3.45, head_y - 0.2, vbp_x + 0.2, head_y + 0.2)
-rect("Metal2", vbp_x - 0.2, b2_top - 0.2, b2_x + 0.45, b2_top + 0.2)
-rect("Metal2", vbp_x - 0.2, head_y - 0.2, vbp_x + 0.2, array_top)
+# take GLN from the load NMOS gates up to R_bn's left head on Metal4
+stack(0, gate_n, 1, 2)
+rect("Metal3", gln_x - 0.2, gate_n - 0.2, 0.2, gate_n + 0.2)
+stack(gln_x, gate_n, 2, 3)
+stack(gln_x, head_y, 0, 3)
+gln_pad = snap(y_cross + 3.08 + TM1_SPACE + TOPVIA2 / 2 + TV2_ENCLOSURE + 0.05)
+rect("Metal4", gln_x - 0.2, gate_n, gln_x + 0.2, gln_pad)
+
+# reach the top plate of C_cn from GLN over TopMetal2
+# Join the plate to GLN in TopMetal2 only. Its 311 um2 of TopMetal1 on the load NMOS gate's 1 um2
+# would exceed the Ant.b ratio of 200 while TopMetal1 is etched.
+stack(gln_x, gln_pad, 3, 5)
+top_via2(gln_x, gln_pad)
+plate_via = y_cross - 1.08 - TV2_ENCLOSURE - TOPVIA2 / 2 - 0.5
+top_via2(gln_x, plate_via)
+rect("TopMetal2", gln_x - TM2_WIDTH / 2, plate_via, gln_x + TM2_WIDTH / 2, gln_pad)
+
+# take VBPL, VBNL and VBP to the array's upper edge
+for head_x, exit_x, y in ((bp_x + 3.65, vbpl_x, head_y), (bn_x + 3.65, vbnl_x, head_y), (b2_x + 0.25, vbp_x, b2_top)):
+    stack(head_x, y, 0, 1)
+    rect("Metal2", min(head_x, exit_x) - 0.2, y - 0.2, max(head_x, exit_x) + 0.2, y + 0.2)
+    rect("Metal2", exit_x - 0.2, y - 0.2, exit_x + 0.2, array_top)
+label("VBPL", "Metal2", vbpl_x, array_top - 0.5)
+label("VBNL", "Metal2", vbnl_x, array_top - 0.5)
 label("VBP", "Metal2", vbp_x, array_top - 0.5)
 
 # move the origin to the lower left corner and write the GDS
