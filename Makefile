@@ -73,7 +73,7 @@ floor: setup
 	$(PYTHON) scripts/numerical_floor.py
 
 # load_benefit attempts and the IMD3 split, written to doc/loadbenefit
-.PHONY: loadbenefit-attempt1 loadbenefit-attempt2 loadbenefit-attempt3 loadbenefit-split
+.PHONY: loadbenefit-attempt1 loadbenefit-attempt2 loadbenefit-attempt3 loadbenefit-attempt4 loadbenefit-margins loadbenefit-split loadbenefit-split4
 
 loadbenefit-attempt1: setup
 	$(PYTHON) scripts/loadbenefit_study.py attempt1
@@ -83,6 +83,12 @@ loadbenefit-attempt2: setup
 
 loadbenefit-attempt3: setup
 	$(PYTHON) scripts/loadbenefit_study.py attempt3
+
+loadbenefit-attempt4: setup
+	$(PYTHON) scripts/loadbenefit_study.py attempt4 --jobs 5
+
+loadbenefit-margins: setup
+	$(PYTHON) scripts/loadbenefit_study.py margins --jobs 5
 
 loadbenefit-split: setup
 	$(PYTHON) scripts/imd3_split.py

@@ -28,6 +28,7 @@ ROW = "load_benefit"
 
 # at most this many ngspice runs at once
 JOBS = 3
+MAX_JOBS = 6
 
 N1 = 40
 N2 = 30
@@ -78,6 +79,7 @@ echo "load_gmn = $&load_gmn"
 echo "load_gmp = $&load_gmp"
 echo "x_dc = $&x_dc"
 echo "out2_dc = $&out2_dc"
+{extra}
 ac lin 1 500e6 500e6
 let stage_gain = mag(v(xdut.out2) / v(xdut.x))
 let driver_gain = db(v(out) / v(in))
@@ -229,22 +231,50 @@ class Design:
     length: float = LENGTH_UM
     alpha: float = 0.0
     load: bool = True
+    density: int = 0
 
     def without_load(self):
-        return Design(rf2=self.rf2, n1=self.n1, length=self.length, load=False)
+        # the density load idles on its own bias in both circuits
+        return Design(rf2=self.rf2, n1=self.n1, length=self.length, load=False,
+                      nl=self.nl if self.density else 1, density=self.density)
 
     @property
     def key(self):
         parts = [f"rf{self.rf2:g}", f"n{self.n1}", f"l{self.length:g}"]
+        if self.density:
+            parts.append(f"m{self.density}")
         if self.load:
             parts = [f"nl{self.nl}", f"a{self.alpha:g}"] + parts
         else:
-            parts = ["noload"] + parts
+            parts = ["noload"] + ([f"nl{self.nl}"] if self.density else []) + parts
         return "_".join(parts)
 
     @property
     def k(self):
         return self.nl / N2
+
+
+# The density load's bias, added to robdrv_gmref. Each diode is one finger of
+# the unit device (half a unit) at m I_u / 2, so it has the load's current
+# density at half the current. Both diodes are level-shifted, with the feed in
+# the diode's drain and the gate set from that drain, so neither VBNL nor VBPL
+# carries a current source, and each diode's drain sits nearer OUT2, where the
+# load's own drains are. VBNL sits halfway from DN to VDD on an rppd divider.
+# VBPL sits a V_GS below DPL on a minimum-length NMOS follower, whose higher
+# threshold keeps DPL near OUT2 at 105 C, where a 2 um follower let it fall to
+# 0.25 V and the VBPL feed into triode.
+DENSITY_BIAS = """* density load bias, m = {m}
+xmfn DN VBP VDD VDD sg13_lv_pmos w={feed_width}u l=0.2u ng={feed_fingers}
+xdn DN VBNL VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1
+xrsn1 VDD VBNL VSS rppd w=0.5e-6 l=48e-6 b=5
+xrsn2 VBNL DN VSS rppd w=0.5e-6 l=48e-6 b=5
+xcvbnl VBNL VSS cap_cmim w=45e-6 l=45e-6
+xmfp DPL VBNL VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1
+xdp DPL VBPL VDD VDD sg13_lv_pmos w=5.5u l=0.2u ng=1
+xsf VDD DPL VBPL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrsf VBPL VSS VSS rppd w=0.5e-6 l=48e-6 b=5
+xcvbpl VBPL VDD cap_cmim w=45e-6 l=45e-6
+"""
 
 
 def unit_lines(prefix, count, ports, unit):
@@ -318,9 +348,17 @@ def build(design):
                  "* load feedback\n", "xrfc LF GL VSS rppd w=6e-6 l=7.4e-6 b=0\n"]:
         netlist.replace("robdrv_core", line, "")
     load = [f"* active load, NL = {design.nl} unit{'s' if design.nl > 1 else ''}"]
-    load += unit_lines("xldu", design.nl, "VDD VSS GL GLP LOAD", unit).splitlines()
-    load += [f"xccl{index} GLP GL cap_cmim w={side} l={side}" for index in range(1, design.nl + 1)]
-    load.append(f"xrbl VBP GLP VSS rppd w=0.5e-6 l={number(60e-6 / design.nl)} b=5")
+    if design.density:
+        # both gates coupled from GL, each biased from its own diode
+        load += unit_lines("xldu", design.nl, "VDD VSS GLN GLP LOAD", unit).splitlines()
+        load += [f"xccl{index} GLP GL cap_cmim w={side} l={side}" for index in range(1, design.nl + 1)]
+        load += [f"xccn{index} GLN GL cap_cmim w={side} l={side}" for index in range(1, design.nl + 1)]
+        load.append(f"xrbl VBPL GLP VSS rppd w=0.5e-6 l={number(60e-6 / design.nl)} b=5")
+        load.append(f"xrbn VBNL GLN VSS rppd w=0.5e-6 l={number(60e-6 / design.nl)} b=5")
+    else:
+        load += unit_lines("xldu", design.nl, "VDD VSS GL GLP LOAD", unit).splitlines()
+        load += [f"xccl{index} GLP GL cap_cmim w={side} l={side}" for index in range(1, design.nl + 1)]
+        load.append(f"xrbl VBP GLP VSS rppd w=0.5e-6 l={number(60e-6 / design.nl)} b=5")
     if design.alpha:
         resistor = DIVIDER_LENGTH * (1 - design.alpha)
         lower = DIVIDER_LENGTH * design.alpha
@@ -342,9 +380,19 @@ def build(design):
         load += ["", "* load feedback", f"xrfc LF GL VSS rppd w={number(6e-6 * design.nl)} l=7.4e-6 b=0"]
     netlist.replace("robdrv_core", ".ends robdrv_core", "\n".join(load) + "\n\n.ends robdrv_core")
 
+    # density load bias and its ports
+    if design.density:
+        netlist.replace("robdrv_core", ".subckt robdrv_core VDD VSS X XF OUT2 LOAD LF VBP\n",
+                        ".subckt robdrv_core VDD VSS X XF OUT2 LOAD LF VBP VBPL VBNL\n")
+        netlist.replace("robdrv_gmref", ".subckt robdrv_gmref VDD VSS VBP\n", ".subckt robdrv_gmref VDD VSS VBP VBPL VBNL\n")
+        netlist.replace("robdrv_gmref", ".ends robdrv_gmref", DENSITY_BIAS.format(
+            m=design.density, feed_width=number(PMOS_WIDTH_UM * design.density / 2), feed_fingers=design.density)
+            + "\n.ends robdrv_gmref")
+        netlist.replace("robdrv", "xgmref VDD VSS VBP robdrv_gmref", "xgmref VDD VSS VBP VBPL VBNL robdrv_gmref")
+
     # top level, the load on OUT2 or idling on its own
     ends = "OUT2 OUT2" if design.load else "LF LF"
-    bias = "VBPL" if long_units else "VBP"
+    bias = "VBPL" if long_units else ("VBP VBPL VBNL" if design.density else "VBP")
     netlist.replace("robdrv", "xcore VDD VSS X X OUT2 OUT2 OUT2 VBP robdrv_core",
                     f"xcore VDD VSS X X OUT2 {ends} {bias} robdrv_core")
     return netlist
@@ -362,12 +410,53 @@ def top(cells):
     return TOP.format(cells=cells)
 
 
-def operating_point(folder, header, cells, title):
+def headroom_lines(devices):
+    """V_DS - V_DSsat of each (name, instance, kind) at the DC point, as echoed figures."""
+    lines = []
+    for name, instance, kind in devices:
+        device = f"@n.xdut.{instance}.n{kind}"
+        lines += [f"let {name}_margin = abs({device}[vds]) - abs({device}[vdss])",
+                  f'echo "{name}_margin = $&{name}_margin"']
+    return "\n".join(lines)
+
+
+# the density load's devices and its bias, at the DC point
+DENSITY_DEVICES = [
+    ("load_n", "xcore.xldu1.xn", "sg13_lv_nmos"),
+    ("load_p", "xcore.xldu1.xp", "sg13_lv_pmos"),
+    ("feed_n", "xgmref.xmfn", "sg13_lv_pmos"),
+    ("diode_n", "xgmref.xdn", "sg13_lv_nmos"),
+    ("feed_p", "xgmref.xmfp", "sg13_lv_nmos"),
+    ("diode_p", "xgmref.xdp", "sg13_lv_pmos"),
+]
+DENSITY_FIGURES = "\n".join([
+    "let load_pmos_current = abs(@n.xdut.xcore.xldu1.xp.nsg13_lv_pmos[ids])",
+    'echo "load_pmos_current = $&load_pmos_current"',
+    "let vbpl_dc = v(xdut.vbpl)",
+    'echo "vbpl_dc = $&vbpl_dc"',
+    "let vbnl_dc = v(xdut.vbnl)",
+    'echo "vbnl_dc = $&vbnl_dc"',
+    "let dpl_dc = v(xdut.xgmref.dpl)",
+    'echo "dpl_dc = $&dpl_dc"',
+    "let dn_dc = v(xdut.xgmref.dn)",
+    'echo "dn_dc = $&dn_dc"',
+    "let power_mw = -1e3 * i(vdd) * v(vdd)",
+    'echo "power_mw = $&power_mw"',
+    headroom_lines(DENSITY_DEVICES),
+])
+DENSITY_NEEDED = ["load_pmos_current", "vbpl_dc", "vbnl_dc", "dpl_dc", "dn_dc", "power_mw"] + [
+    f"{name}_margin" for name, _, _ in DENSITY_DEVICES]
+PLAIN_FIGURES = "\n".join(["let power_mw = -1e3 * i(vdd) * v(vdd)", 'echo "power_mw = $&power_mw"'])
+
+
+def operating_point(folder, header, cells, title, density=False):
     """Unit currents and g_m at the DC point, and A2, gain and GL/OUT2 at 500 MHz."""
-    deck = OPERATING_POINT.format(title=title, header=header, top=top(cells))
+    deck = OPERATING_POINT.format(title=title, header=header, top=top(cells),
+                                  extra=DENSITY_FIGURES if density else PLAIN_FIGURES)
     values = spicerun.run_deck(folder, deck)
     needed = ["reference_current", "stage_current", "stage_gmn", "stage_gmp", "load_current", "load_gmn",
-              "load_gmp", "x_dc", "out2_dc", "stage_gain", "driver_gain", "divider_ratio"]
+              "load_gmp", "x_dc", "out2_dc", "stage_gain", "driver_gain", "divider_ratio", "power_mw"]
+    needed += DENSITY_NEEDED if density else []
     missing = [name for name in needed if name not in values]
     if missing:
         raise ScratchError(f"{folder}: no {', '.join(missing)} in run.log")
@@ -445,8 +534,13 @@ class Measured:
 def measure_with_load(folder, header, design, title):
     """Operating point, AC, level search and gate swings of one design with its load on OUT2."""
     cells = build(design).write(folder / "cells.sp")
-    figures = operating_point(folder / "op", header, cells, title)
+    figures = operating_point(folder / "op", header, cells, title, density=bool(design.density))
     result, levels = search(folder / "search", header, cells, title)
+
+    # the density sweep tabulates its operating point, not the gate swings
+    if design.density:
+        return Measured(imd3_dbc=result.imd3_dbc, figures=figures, stage_swing=math.nan, load_swing=math.nan,
+                        stage_overdrive=math.nan, load_overdrive=math.nan)
 
     # replay the final transient to see the gates
     stage_gate = "v(xdut.x)" if design.length == LENGTH_UM else "v(xdut.xcore.xn)"
@@ -478,7 +572,7 @@ def measure_without_load(folder, header, design, title):
 def run_all(tasks):
     """Run (key, function, arguments) tasks on JOBS threads, each with one ngspice at a time."""
     results = {}
-    with ThreadPoolExecutor(max_workers=min(JOBS, 3)) as pool:
+    with ThreadPoolExecutor(max_workers=min(JOBS, MAX_JOBS)) as pool:
         futures = {pool.submit(function, *arguments): key for key, function, arguments in tasks}
         done, pending = wait(futures, return_when=FIRST_EXCEPTION)
         for future in done:
@@ -510,6 +604,12 @@ def git(*arguments):
 
 def run_sentence(all_points):
     """Date, simulator, corner and the state of cells/ that the run read."""
+    return (f"{run_origin()}, at {corner_sentence(all_points)}, "
+            f"{', '.join(f'({point.label})' for point in all_points[:-1])} and ({all_points[-1].label}).")
+
+
+def run_origin():
+    """Date, simulator and the state of cells/ that the run read."""
     used = digest(sources())
     now = digest({name: (ROOT / "cells" / f"{name}.sp").read_text() for name in CELLS})
     if now != used:
@@ -517,8 +617,7 @@ def run_sentence(all_points):
     changed = git("status", "--porcelain", "--", "cells")
     state = f"commit {git('rev-parse', '--short', 'HEAD')}" + (" with local changes" if changed else "")
     return (f"Run on {datetime.date.today().isoformat()} with {ngspice_version()} on the schematics of "
-            f"cells/ at {state} (sha256 of the seven cell files {used}), at {corner_sentence(all_points)}, "
-            f"{', '.join(f'({point.label})' for point in all_points[:-1])} and ({all_points[-1].label}).")
+            f"cells/ at {state} (sha256 of the seven cell files {used})")
 
 
 def csv_table(header, rows):

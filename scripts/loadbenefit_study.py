@@ -122,7 +122,7 @@ def verdict(results, designs, points, describe):
     ]
 
 
-def write_document(number, variant, header, rows, notes, points, elapsed):
+def write_document(number, variant, header, rows, notes, points, elapsed, measurement=MEASUREMENT):
     DOC.mkdir(parents=True, exist_ok=True)
     path = DOC / f"attempt{number}.rst"
     lines = [
@@ -136,7 +136,7 @@ def write_document(number, variant, header, rows, notes, points, elapsed):
         "",
     ]
     lines += scratch.csv_table(header, rows)
-    lines += ["", MEASUREMENT, ""]
+    lines += ["", measurement, ""]
     for note in notes:
         lines += [note, ""]
     path.write_text("\n".join(lines))
@@ -331,15 +331,254 @@ def attempt3():
     return best
 
 
+# attempt 4
+
+DENSITIES = [4, 6, 8, 10, 12]
+DENSITY_NL = [1, 2]
+RF2_SCAN = [192.0, 240.0, 300.0, 380.0, 480.0, 600.0, 800.0, 1100.0, 1500.0]
+
+# today's product, IMD3 with the load at the four points (loadbenefit bench, core extracted)
+PRODUCT_IMD3 = {"1.08V_-40C": -45.44, "1.32V_-40C": -50.62, "1.08V_105C": -42.39, "1.32V_105C": -49.30}
+
+# the ff, 105 C, 1.08 V crossing, where the load PMOS has least room besides ss_hot
+CROSSING = scratch.Point(vdd=1.08, temp=105.0, corner="ff", process="ff", res="bcs", cap="bcs")
+
+MARGINS = [("load_n", "load NMOS"), ("load_p", "load PMOS"), ("feed_n", "VBNL feed"), ("diode_n", "VBNL diode"),
+           ("feed_p", "VBPL feed"), ("diode_p", "VBPL diode")]
+
+
+def log_mean(values):
+    return math.exp(sum(math.log(value) for value in values) / len(values))
+
+
+def restored_rf2(scan, target, design_of):
+    """R_F2 whose A2, as a geometric mean over the points, equals the product's, by log interpolation."""
+    pairs = [(math.log(rf2), math.log(log_mean(scan(design_of(rf2))) / target)) for rf2 in RF2_SCAN]
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if y0 <= 0 <= y1:
+            return round(math.exp(x0 + (x1 - x0) * (0 - y0) / (y1 - y0)))
+    return None
+
+
+def crossing_points(designs):
+    """DC point and AC of each design at the ff, 105 C, 1.08 V crossing."""
+    folder = scratch.folder_of("attempt4", "crossing")
+    header = scratch.write_header(folder, CROSSING)
+    tasks = []
+    for design in designs:
+        cells = scratch.build(design).write(folder / design.key / "cells.sp")
+        tasks.append((design.key, scratch.operating_point,
+                      (folder / design.key / "op", header, cells, f"attempt4 {design.key} at the crossing", True)))
+    return scratch.run_all(tasks)
+
+
+def attempt4():
+    start = time.monotonic()
+    points = scratch.points()
+
+    # restore A2 with R_F2, from AC runs alone
+    scan = [Design()] + [Design(nl=nl, density=m, rf2=rf2) for m in DENSITIES for nl in DENSITY_NL for rf2 in RF2_SCAN]
+    figures = operating_points("attempt4", scan)
+
+    def a2_of(design):
+        return [figures[(design.key, point.name)]["stage_gain"] for point in points]
+
+    target = log_mean(a2_of(Design()))
+    designs, scan_rows, unrestored = [], [], []
+    for m in DENSITIES:
+        for nl in DENSITY_NL:
+            rf2 = restored_rf2(a2_of, target, lambda value: Design(nl=nl, density=m, rf2=value))
+            scan_rows.append([str(m), str(nl), "none" if rf2 is None else str(rf2)]
+                             + [f"{log_mean(a2_of(Design(nl=nl, density=m, rf2=value))):.2f}" for value in RF2_SCAN])
+            if rf2 is None:
+                unrestored.append((m, nl))
+                say(f"attempt4: m {m}, NL {nl}: no R_F2 up to {RF2_SCAN[-1]:g} ohm restores the mean A2 of {target:.2f}")
+                continue
+            designs.append(Design(nl=nl, density=m, rf2=float(rf2)))
+            say(f"attempt4: m {m}, NL {nl}: R_F2 {rf2} ohm restores the mean A2 of {target:.2f}")
+
+    # the grid and today's product, with and without the load
+    crossing = crossing_points(designs)
+    _, results = sweep("attempt4", [Design()] + designs)
+
+    # tabulate
+    rows = []
+    qualified = []
+    for design in designs:
+        without = design.without_load()
+        beats = True
+        for point in points:
+            measured = results[(design.key, point.name)]
+            values = measured.figures
+            beats &= measured.imd3_dbc < PRODUCT_IMD3[point.name]
+            rows.append([str(design.density), str(design.nl), f"{design.rf2:g}", point.label]
+                        + density_cells(measured, results[(without.key, point.name)], values))
+        values = crossing[design.key]
+        rows.append([str(design.density), str(design.nl), f"{design.rf2:g}", "ff, 1.08 V, 105 C", "", "", "",
+                     f"{values['stage_gain']:.2f}", f"{values['driver_gain']:.2f}"] + operating_cells(values))
+        if beats:
+            qualified.append(design)
+    product = Design()
+    product_rows = []
+    for point in points:
+        measured = results[(product.key, point.name)]
+        product_rows.append([point.label, f"{results[(product.without_load().key, point.name)] - measured.imd3_dbc:.2f}",
+                             f"{measured.imd3_dbc:.2f}", f"{results[(product.without_load().key, point.name)]:.2f}",
+                             f"{measured.figures['stage_gain']:.2f}", f"{measured.figures['driver_gain']:.2f}",
+                             f"{measured.figures['power_mw']:.2f}", f"{PRODUCT_IMD3[point.name]:.2f}"])
+
+    best, _, notes = verdict(results, designs, points, lambda design: (
+        f"m = {design.density} with NL = {design.nl} and R_F2 = {design.rf2:g} ohm"))
+    if qualified:
+        listed = "; ".join(f"m = {design.density}, NL = {design.nl}" for design in qualified)
+        outcome = (f"IMD3 with the load beats today's product at every point for {listed}.")
+    else:
+        outcome = ("No design of the grid has IMD3 with the load below today's product at every point.")
+    notes = [
+        "R_F2 was chosen before the sweep from AC runs alone, so that the geometric mean of A2 over the four "
+        f"points equals the product's ({target:.2f}), by interpolating log A2 against log R_F2. R_F2 keeps its "
+        "12 um wide rppd and its length is scaled. The geometric mean of A2 over the four points was:",
+        "\n".join(scratch.csv_table(["m", "NL", "R_F2 chosen (ohm)"] + [f"R_F2 {value:g}" for value in RF2_SCAN],
+                                    scan_rows)),
+    ] + ([
+        "No R_F2 in the scan restores A2 for " + ", ".join(f"m = {m} with NL = {nl}" for m, nl in unrestored)
+        + ", so those designs were not swept. A2 tends to N2 g_u over the conductance at OUT2 as R_F2 grows, "
+        "and with these loads it stays below the product's A2 over the whole scan (the table above)."
+    ] if unrestored else []) + [
+        "Today's product, run in the same way on the schematics (the last column gives its loadbenefit bench "
+        "figure with the core extracted, which the qualification compares against):",
+        "\n".join(scratch.csv_table(["point", "improvement (dB)", "IMD3 load (dBc)", "IMD3 no load (dBc)", "A2",
+                                     "gain (dB)", "power (mW)", "IMD3 load, bench (dBc)"], product_rows)),
+        outcome,
+    ] + notes
+    variant = (
+        "The load is the stage 2 unit, NL of 1 or 2, with both gates AC-coupled from GL through one cap_cmim "
+        "each (C_cp to GLP, C_cn to GLN, the unit's 0.49 pF) and biased through rppd from VBPL and VBNL "
+        "(185 kohm per unit, corner near 1.8 MHz). R_FC still runs from OUT2 to GL. VBNL is the gate of a "
+        "VBNL diode, one finger of the unit NMOS, fed at m/2 times the unit current by m/2 unit PMOS on VBP. "
+        "VBPL is the gate of a VBPL diode, one finger of the unit PMOS, whose drain DPL is sunk by one finger "
+        "of the unit NMOS on VBNL. Both diodes are level-shifted, so that no current source sits on VBNL or "
+        "VBPL: VBNL sits halfway from the VBNL diode's drain DN to VDD on a 150 kohm rppd divider, and VBPL "
+        "a V_GS below DPL on an NMOS follower of 1 um by 0.13 um with 150 kohm to VSS. VBNL is decoupled to "
+        "VSS and VBPL to VDD by 3 pF each. The load then runs at about m times the unit current, at the "
+        "unit's own density times m."
+    )
+    header = (["m", "NL", "R_F2 (ohm)", "point"] + ["improvement (dB)", "IMD3 load (dBc)", "IMD3 no load (dBc)",
+                                                   "A2", "gain (dB)"] + OPERATING_HEADER)
+    write_document(4, variant, header, rows, notes, points, time.monotonic() - start,
+                   measurement=DENSITY_MEASUREMENT)
+    return best
+
+
+OPERATING_HEADER = (["I_u (uA)", "load NMOS (uA)", "load PMOS (uA)", "PMOS/NMOS", "VBPL (V)", "VBNL (V)"]
+                    + [f"{label} margin (V)" for _, label in MARGINS] + ["power (mW)"])
+
+
+def operating_cells(values):
+    return ([f"{values['stage_current'] * 1e6:.1f}", f"{values['load_current'] * 1e6:.0f}",
+             f"{values['load_pmos_current'] * 1e6:.0f}",
+             f"{values['load_pmos_current'] / values['load_current']:.2f}",
+             f"{values['vbpl_dc']:.3f}", f"{values['vbnl_dc']:.3f}"]
+            + [f"{values[f'{name}_margin']:.3f}" for name, _ in MARGINS] + [f"{values['power_mw']:.2f}"])
+
+
+def density_cells(measured, without_dbc, values):
+    return [f"{without_dbc - measured.imd3_dbc:.2f}", f"{measured.imd3_dbc:.2f}", f"{without_dbc:.2f}",
+            f"{values['stage_gain']:.2f}", f"{values['driver_gain']:.2f}"] + operating_cells(values)
+
+
+DENSITY_MEASUREMENT = (
+    "IMD3 is the worse of the products at 450 and 525 MHz over the weaker output tone, with tones at "
+    "475 and 500 MHz each within 1% of 100 mV peak at OUT, from the level search of the benches. The "
+    "improvement is IMD3 without the load less IMD3 with it, so a positive figure means the load helps. "
+    "Without the load, LOAD and LF are tied together away from OUT2 and the load idles on its own bias. "
+    "A2 is abs(v(OUT2)/v(X)) and the gain abs(v(OUT)/v(IN)) at 500 MHz, from an AC run of the circuit with "
+    "the load. I_u is one stage 2 unit's current and the load's currents are its NMOS's and PMOS's at the DC "
+    "point. A margin is abs(V_DS) less abs(V_DSsat) (the PSP model's vdss) at the DC point, and the power "
+    "is the supply current times VDD there. The crossing rows give the DC point and AC figures alone."
+)
+
+
+# the choice of m
+
+SS_HOT = scratch.Point(vdd=1.08, temp=105.0, corner="ss_hot", process="ss", res="wcs", cap="wcs")
+ENVELOPE_V = 0.08
+
+
+def restored_designs(points):
+    """The grid's designs whose A2 R_F2 can restore, each at its R_F2, from AC runs alone."""
+    scan = [Design()] + [Design(nl=nl, density=m, rf2=rf2) for m in DENSITIES for nl in DENSITY_NL for rf2 in RF2_SCAN]
+    figures = operating_points("margins", scan)
+
+    def a2_of(design):
+        return [figures[(design.key, point.name)]["stage_gain"] for point in points]
+
+    target = log_mean(a2_of(Design()))
+    designs = []
+    for m in DENSITIES:
+        for nl in DENSITY_NL:
+            rf2 = restored_rf2(a2_of, target, lambda value: Design(nl=nl, density=m, rf2=value))
+            if rf2 is not None:
+                designs.append(Design(nl=nl, density=m, rf2=float(rf2)))
+    return designs
+
+
+def margins():
+    """The load's and its feeds' headroom at ss_hot and at the ff, 105 C, 1.08 V crossing."""
+    start = time.monotonic()
+    points = scratch.points()
+    designs = restored_designs(points)
+    tasks = []
+    for where in (SS_HOT, CROSSING):
+        folder = scratch.folder_of("margins", where.corner)
+        header = scratch.write_header(folder, where)
+        for design in designs:
+            cells = scratch.build(design).write(folder / design.key / "cells.sp")
+            tasks.append(((design.key, where.corner), scratch.operating_point,
+                          (folder / design.key / "op", header, cells, f"margins {design.key} at {where.corner}", True)))
+    results = scratch.run_all(tasks)
+    rows = []
+    for design in designs:
+        for where, label in ((SS_HOT, "ss_hot"), (CROSSING, "ff, 1.08 V, 105 C")):
+            values = results[(design.key, where.corner)]
+            rows.append([str(design.density), str(design.nl), f"{design.rf2:g}", label,
+                         f"{values['stage_gain']:.2f}", f"{values['driver_gain']:.2f}"] + operating_cells(values))
+    fit = [design for design in designs if min(results[(design.key, where.corner)]["load_p_margin"]
+                                               for where in (SS_HOT, CROSSING)) >= ENVELOPE_V]
+    chosen = max(fit, key=lambda design: (design.density, -design.nl)) if fit else None
+    verdict_text = (f"The largest m whose load PMOS keeps {ENVELOPE_V:g} V above V_DSsat at both is m = "
+                    f"{chosen.density} with NL = {chosen.nl} (R_F2 = {chosen.rf2:g} ohm)." if chosen else
+                    f"No design keeps {ENVELOPE_V:g} V above V_DSsat on its load PMOS at both.")
+    path = DOC / "attempt4_margins.rst"
+    lines = [
+        ".. generated by scripts/loadbenefit_study.py margins (make loadbenefit-margins); do not edit",
+        "",
+        "The fourth attempt's designs, each at the R_F2 that restores A2, at the DC point and in AC at the "
+        "locked corner ss_hot (ss, 1.08 V, 105 C, high resistors and capacitors) and at the crossing ff, "
+        "1.08 V, 105 C with low resistors and capacitors, where the load PMOS has least room. The OUT2 "
+        f"envelope at the two-tone peak takes about {ENVELOPE_V:g} V of the load's V_DS, so m is chosen as "
+        "the largest whose load PMOS keeps that much above V_DSsat at both.",
+        "",
+        f"{scratch.run_origin()}. These runs took {(time.monotonic() - start) / 60:.0f} min.",
+        "",
+    ]
+    lines += scratch.csv_table(["m", "NL", "R_F2 (ohm)", "where", "A2", "gain (dB)"] + OPERATING_HEADER, rows)
+    lines += ["", verdict_text, ""]
+    DOC.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    say(f"wrote {path}")
+    return chosen or Design()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("attempt", choices=["attempt1", "attempt2", "attempt3"])
-    parser.add_argument("--jobs", type=int, default=scratch.JOBS, choices=range(1, scratch.JOBS + 1),
+    parser.add_argument("attempt", choices=["attempt1", "attempt2", "attempt3", "attempt4", "margins"])
+    parser.add_argument("--jobs", type=int, default=scratch.JOBS, choices=range(1, scratch.MAX_JOBS + 1),
                         help="ngspice runs at once")
     args = parser.parse_args()
     scratch.JOBS = args.jobs
     start = time.monotonic()
-    best = {"attempt1": attempt1, "attempt2": attempt2, "attempt3": attempt3}[args.attempt]()
+    best = {"attempt1": attempt1, "attempt2": attempt2, "attempt3": attempt3, "attempt4": attempt4, "margins": margins}[args.attempt]()
     say(f"{args.attempt}: best design {best.key}, {(time.monotonic() - start) / 60:.1f} min")
     return 0
 
