@@ -284,3 +284,53 @@ decks of its own.
        peak, and its slew limit into 1 pF at 500 MHz is more than three
        times the p1db limit.
      - The follower_current row.
+
+Findings of the review beyond the specification
+-----------------------------------------------
+
+The plan beyond the specification (the load at its own current density, the
+power-down mode, the datasheet's full set and every block drawn) was reviewed
+by hand calculation. DR17 and DR18 concern the load at its own current
+density, which is now the product. DR19 to DR21 concern the power-down mode
+and the drawn blocks, and are covered when those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR17
+     - At ss_cold the load at m = 8 lowers A2 from 3.89 to about 3.06,
+       under the core's own row core_a2 (3.5 V/V). N1 restores the driver's
+       gain but not A2.
+     - high
+     - A2 is restored with R_F2. The fourth attempt chose R_F2 for every
+       design from AC runs alone, so that the geometric mean of A2 over the
+       four slow points equals the replica-load driver's, and ran its grid
+       at that A2. The product's R_F2 is 13.3 um long, about 300 ohm at
+       tt. NL = 2 cannot be restored by R_F2 at m = 6 or more (A2 stays
+       under 4 up to 1.5 kohm), so the product keeps NL = 1.
+     - ``make loadbenefit-attempt4`` (doc/loadbenefit/attempt4.rst), the
+       core_a2 row of ``signoff/robdrv_core.toml`` on the drawn core, and
+       the ac bench's a2 at every corner.
+   * - DR18
+     - At ss_hot VBPL sits near 0.1 V, where no mirror output stays
+       saturated, and the load PMOS keeps only 0.07 to 0.14 V above V_DSsat
+       before the OUT2 envelope takes 0.08 V of it.
+     - high
+     - Both load bias diodes are level-shifted, so no current source sits on
+       VBPL or VBNL: the VBPL diode's feed enters its drain DPL, and a
+       minimum-length NMOS follower from DPL sets VBPL. The VBNL diode is
+       level-shifted the same way by an rppd divider halfway from its drain
+       to VDD, because its V_GS at m times the unit current (0.8 to 0.95 V at
+       105 C) left its feed in triode. m = 6 is the largest m whose load
+       PMOS keeps 0.08 V above V_DSsat at ss_hot and at the ff, 105 C,
+       1.08 V crossing.
+     - ``make loadbenefit-margins`` (doc/loadbenefit/attempt4_margins.rst),
+       the project row load_balance (PMOS over NMOS current of the load, at
+       least 0.9 at every corner), the ac bench's VBPL, VBNL and load
+       margins, and the rows pm_vbpl and pm_vbnl of the biasloops bench.

@@ -185,10 +185,15 @@ def number(value):
 SOURCES = {}
 
 
+# Every attempt is a variant of the replica-load driver, whose cells are read
+# from this revision, the last with the load at stage 2's current density.
+BASE = "38ee848"
+
+
 def sources():
-    """The cell files as read at the first call, so that one run sees one set of cells."""
+    """The replica-load driver's cell files, read once from the base revision."""
     if not SOURCES:
-        SOURCES.update({name: (ROOT / "cells" / f"{name}.sp").read_text() for name in CELLS})
+        SOURCES.update({name: git("show", f"{BASE}:cells/{name}.sp") + "\n" for name in CELLS})
     return SOURCES
 
 
@@ -609,15 +614,10 @@ def run_sentence(all_points):
 
 
 def run_origin():
-    """Date, simulator and the state of cells/ that the run read."""
-    used = digest(sources())
-    now = digest({name: (ROOT / "cells" / f"{name}.sp").read_text() for name in CELLS})
-    if now != used:
-        say(f"note: cells/ changed during the run, the tables belong to the cells read at its start ({used})")
-    changed = git("status", "--porcelain", "--", "cells")
-    state = f"commit {git('rev-parse', '--short', 'HEAD')}" + (" with local changes" if changed else "")
-    return (f"Run on {datetime.date.today().isoformat()} with {ngspice_version()} on the schematics of "
-            f"cells/ at {state} (sha256 of the seven cell files {used})")
+    """Date, simulator and the cells that the run read."""
+    return (f"Run on {datetime.date.today().isoformat()} with {ngspice_version()} on the schematics of the "
+            f"replica-load driver's cells/ at revision {BASE} (sha256 of the seven cell files "
+            f"{digest(sources())})")
 
 
 def csv_table(header, rows):
