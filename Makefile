@@ -22,19 +22,32 @@ setup: .venv/.done
 	touch $@
 
 # every bench at the typical corner, one table
-# signoff sim exits 1 for a missed row as well as for a failed run, so each
-# bench's exit status is kept in $(TYPICAL) and the table script tells the two
-# apart. It fails only for a bench that could not run.
+# The benches run side by side, TYPICAL_JOBS at a time (make TYPICAL_JOBS=4),
+# the longest first. Each writes build/typical/BENCH.log. signoff sim exits 1
+# for a missed row as well as for a failed run, so each bench's exit status is
+# kept in $(TYPICAL) and the table script tells the two apart. It fails only
+# for a bench that could not run.
+TYPICAL_JOBS ?= $(shell nproc)
+LONGEST := model loadbenefit compression twotone
+TYPICAL_RUNS := $(addprefix typical-,$(filter $(LONGEST),$(BENCHES)) $(filter-out $(LONGEST),$(BENCHES)))
+
+.PHONY: $(TYPICAL_RUNS)
+
 typical: setup layout
 	@mkdir -p $(TYPICAL)
-	@for bench in $(BENCHES); do \
-		echo "typical: $$bench"; \
-		rm -f $(TYPICAL)/$$bench.status; \
-		touch $(TYPICAL)/$$bench.start; \
-		signoff sim signoff/robdrv.toml $$bench --corner tt --samples 0; \
-		echo $$? > $(TYPICAL)/$$bench.status; \
-	done
+	@$(MAKE) --no-print-directory -j $(TYPICAL_JOBS) $(TYPICAL_RUNS)
 	$(PYTHON) scripts/typical_table.py $(BENCHES)
+
+$(TYPICAL_RUNS): typical-%:
+	@mkdir -p $(TYPICAL)
+	@rm -f $(TYPICAL)/$*.status
+	@touch $(TYPICAL)/$*.start
+	@echo "typical: $* started, log in $(TYPICAL)/$*.log"
+	@start=$$(date +%s); \
+	signoff sim signoff/robdrv.toml $* --corner tt --samples 0 > $(TYPICAL)/$*.log 2>&1; \
+	status=$$?; \
+	echo $$status > $(TYPICAL)/$*.status; \
+	echo "typical: $* finished in $$(($$(date +%s) - start)) s with exit status $$status"
 
 test: setup
 	$(PYTHON) -m pytest -q

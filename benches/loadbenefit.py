@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -49,30 +50,36 @@ echo "peaking_noload_db = $&peaking_noload_db"
 .end
 """
 
+# signoff already runs the corners and points side by side, so the bench's
+# own runs are bounded by ROBDRV_BENCH_WORKERS (2 unless set).
+WORKERS = int(os.environ.get("ROBDRV_BENCH_WORKERS", "2"))
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loadbenefit"))
     header = spicerun.signoff_header()
     netlist = os.environ.get("SIGNOFF_NETLIST")
     sources = levelsearch.tone_sources("src")
-    results = {}
 
-    # search the level in each circuit, the follower alone has no reference
+    # search the level in each circuit and run the AC without the load side by side
+    # Each run has its own folder and deck, so the figures are those of running them in turn.
     circuits = (("load", WITH_LOAD, "xdut.xgmref"), ("noload", WITHOUT_LOAD, "xgmref"), ("follower", FOLLOWER, None))
-    for name, circuit, gmref in circuits:
-        print(f"loadbenefit: level search {name} in {folder / name}", flush=True)
-        text = circuit.format(root=spicerun.ROOT) + SUPPLY + sources
-        prelude = reference.check_lines(gmref, f"iref_{name}_ua") if gmref else ""
-        results[name] = levelsearch.run(
-            folder / name, f"robdrv {name}", text, "out", header, netlist, prelude=prelude)
-
-    # small-signal gain without the load
-    print(f"loadbenefit: AC without the load in {folder / 'ac'}", flush=True)
     lines = ["* robdrv without the active load"]
     lines += [f".include {header}"]
     lines += [f".include {netlist}"] if netlist else []
     lines += [WITHOUT_LOAD, SUPPLY, AC_CONTROL.format(check=reference.check_lines("xgmref", "iref_ac_ua"))]
-    ac = spicerun.run_deck(folder / "ac", "\n".join(lines))
+    with ThreadPoolExecutor(max_workers=max(1, WORKERS)) as pool:
+        searches = {}
+        for name, circuit, gmref in circuits:
+            print(f"loadbenefit: level search {name} in {folder / name}", flush=True)
+            text = circuit.format(root=spicerun.ROOT) + SUPPLY + sources
+            prelude = reference.check_lines(gmref, f"iref_{name}_ua") if gmref else ""
+            searches[name] = pool.submit(
+                levelsearch.run, folder / name, f"robdrv {name}", text, "out", header, netlist, prelude=prelude)
+        print(f"loadbenefit: AC without the load in {folder / 'ac'}", flush=True)
+        ac_run = pool.submit(spicerun.run_deck, folder / "ac", "\n".join(lines))
+        results = {name: search.result() for name, search in searches.items()}
+        ac = ac_run.result()
 
     for name in ("load", "noload"):
         print(f"iref_{name}_ua = {results[name].figures[f'iref_{name}_ua']:.4f}")
