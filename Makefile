@@ -29,7 +29,7 @@ setup: .venv/.done
 # for a bench that could not run.
 TYPICAL_JOBS ?= $(shell nproc)
 LONGEST := model loadbenefit compression twotone
-TYPICAL_RUNS := $(addprefix typical-,$(filter $(LONGEST),$(BENCHES)) $(filter-out $(LONGEST),$(BENCHES)))
+TYPICAL_RUNS := $(addprefix typical-,$(filter $(BENCHES),$(LONGEST)) $(filter-out $(LONGEST),$(BENCHES)))
 
 .PHONY: $(TYPICAL_RUNS)
 

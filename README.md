@@ -5,7 +5,7 @@ robdrv is a wideband driver amplifier IP for IHP SG13G2 with 1.2 V sg13_lv devic
 Every unit is current-defined. Its NMOS gate is self-biased through R_BIG, R_F2 or R_FC, and its PMOS gate is AC-coupled from the NMOS gate through C_c and biased through R_b from VBP, a diode PMOS fed from a constant-g_m reference. The unit's g_u then follows 1/R_S of the reference, and the stage gain x = N2 g_u R_F2 is a unit count times a ratio of rppd resistors.
 
 ```
-            C_IN 6p+12p              R_F2 190                   C_C2
+            C_IN 10p+20p             R_F2 190                   C_C2
   IN ──┤├──┬── stage 1 ──┬──────── stage 2 ───┬── OUT2 ──┤├──┬── follower ── OUT
            │  40 units   │ X        30 units  │                │  MSF + sink     │
            └── R_BIG ────┘                    ├── active load  R_G to VDD      1 pF
@@ -20,7 +20,7 @@ robdrv has no logic, so nothing in it goes through the kit's OpenROAD flow and n
 
 ## Results
 
-The figures below come from `signoff run signoff/robdrv.toml` in the CI run of revision 93ea597 on a clean clone (`bash .ci/run`, 8 cores), whose verdict was SIGNOFF OPEN: every binding row was met at every corner except the ones on the pending list. Later revisions change only the documents. Each cell gives the driver with the core's capacitance-only extraction from the drawn layout, and in parentheses the same bench with the core's schematic, from `signoff sim signoff/robdrv.toml BENCH --schematic --samples 0` on revision c184d15, whose schematics are the same. The model and follower rows have no schematic figure. That schematic has no wire-load estimates any more, because the drawn core replaced them. The mismatch run was made with the extracted core only. The input stage, follower, bias and reference are schematics with estimated wire loads in both. Gain is output voltage over input-pin voltage, with a 50 ohm source and 1 pF on OUT.
+The figures below come from `signoff run signoff/robdrv.toml` in the CI run of revision 93ea597 on a clean clone (`bash .ci/run`, 8 cores), whose verdict was SIGNOFF OPEN: every binding row was met at every corner except the ones on the pending list. Later revisions change only the documents, the input coupling and the way `make` runs its benches. Each cell gives the driver with the core's capacitance-only extraction from the drawn layout, and in parentheses the same bench with the core's schematic, from `signoff sim signoff/robdrv.toml BENCH --schematic --samples 0` on revision c184d15, whose schematics are the same. The model and follower rows have no schematic figure. That schematic has no wire-load estimates any more, because the drawn core replaced them. The mismatch run was made with the extracted core only. The input stage, follower, bias and reference are schematics with estimated wire loads in both. Gain is output voltage over input-pin voltage, with a 50 ohm source and 1 pF on OUT.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -43,6 +43,8 @@ The figures below come from `signoff run signoff/robdrv.toml` in the CI run of r
 | follower bias current (mA), project row | at least 2 | 4.09 | 3.05 | 3.02 | 5.53 | met |
 | stretch: IMD3 at tt (dBc) | at most -42 | -47.5 (-47.5) | | | | met |
 | stretch: upper -3 dB edge at tt (MHz) | at least 1500 | 2419 (2433) | | | | met |
+
+These figures were made with C_IN at 18.3 pF. C_IN is now 30.3 pF, as the specification asks, which raises the gain by about 0.3 dB at every corner and changes no row's verdict (design notes, Input coupling).
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, low resistors, high capacitors), ss_hot (1.08 V, 105 C, high resistors and capacitors) and ff_cold (1.32 V, -40 C, low resistors and capacitors). The active-load improvement is taken at ss process with the ss_cold passives at 1.08 and 1.32 V and at -40 and 105 C: it reads -5.08, -6.87, -1.62 and -2.05 dB at (1.08 V, -40 C), (1.32 V, -40 C), (1.08 V, 105 C) and (1.32 V, 105 C). The load makes IMD3 worse at all four points. The design notes record three attempts at the row and an IMD3 split by block and by term, which show the load's third-order products adding to stage 2's instead of cancelling them.
 
@@ -87,6 +89,8 @@ make check      # measurement tests, the core's layout, then signoff run on ever
 ```
 
 `make` prints its table whatever is still pending and fails only when a bench cannot run. `make check` is the test command that CI runs (`.ci/run`), and it prints the pending list at the end.
+
+`make` runs the benches side by side, as many at once as `nproc` gives (`make TYPICAL_JOBS=4` sets another number), the longest first. Each bench writes its output to `build/typical/BENCH.log` in its own run folder under `build/signoff/`, and one line is printed as each bench starts and as it finishes, with its time and exit status. The loadbenefit bench runs its three level searches and its AC run two at a time, or `ROBDRV_BENCH_WORKERS` at a time when that is set, because `signoff` already runs its four points side by side. Every ngspice run has one thread. On this project's 8-core machine, shared with other jobs that kept 3 to 6 ngspice runs going, `time make` took 11 min 54 s with the benches side by side and 18 min 21 s with them in turn. The model bench, whose single-tone sweep is one ngspice run, was the longest at 710 s.
 
 Records that are not part of CI are make targets, and each writes its table under `doc/`:
 
