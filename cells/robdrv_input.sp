@@ -3,20 +3,26 @@
 .subckt robdrv_input VDD VSS IN X XF VBP
 
 * input coupling, split between the NMOS and PMOS gates
-* One 64u plate (6.1 pF) to the NMOS gates and two to the PMOS gates, whose
-* capacitance is twice as large, so both gates see the same 0.91 divider.
+* Six 58u plates of 5.0 pF (the PCell stops at 8 pF), 30.3 pF in all. Two go
+* to the NMOS gates and four to the PMOS gates, whose capacitance is twice as
+* large, so both gates see the same 0.94 divider.
 * Bottom plates face IN so that their parasitic loads the source.
-xcinn G1 IN cap_cmim w=64e-6 l=64e-6
-xcinp1 G1P IN cap_cmim w=64e-6 l=64e-6
-xcinp2 G1P IN cap_cmim w=64e-6 l=64e-6
+xcinn1 G1 IN cap_cmim w=58e-6 l=58e-6
+xcinn2 G1 IN cap_cmim w=58e-6 l=58e-6
+xcinp1 G1P IN cap_cmim w=58e-6 l=58e-6
+xcinp2 G1P IN cap_cmim w=58e-6 l=58e-6
+xcinp3 G1P IN cap_cmim w=58e-6 l=58e-6
+xcinp4 G1P IN cap_cmim w=58e-6 l=58e-6
 
 * NMOS self-bias
 * R_BIG: 152 squares, 38.7 kohm in ngspice at tt, with C_IN and the Miller divide a corner near 1 MHz
 xrbig XF G1 VSS rppd w=0.5e-6 l=76e-6 b=0
 
 * PMOS bias
-* R_b1: 20.5 kohm at tt, corner with the two PMOS plates near 0.6 MHz
-xrb1 VBP G1P VSS rppd w=0.5e-6 l=40e-6 b=0
+* R_b1: 31 squares, 8.0 kohm at tt. With the four PMOS plates its corner is
+* 0.98 MHz at tt, and R_b1 C_IN,p stays at 0.2 us or less up to ss_hot (0.198 us)
+* so that the PMOS gates settle quickly at start-up.
+xrb1 VBP G1P VSS rppd w=0.5e-6 l=15.5e-6 b=0
 
 * stage 1, N1 = 40 units
 * 40 units put the driver's gain at 16 dB at tt and 14 dB at ss_cold

@@ -22,7 +22,7 @@ driver's gain stays within 2.6 dB over the four corners without trim.
 
 ::
 
-               C_IN 6p+12p              R_F2 190                   C_C2
+               C_IN 10p+20p             R_F2 190                   C_C2
      IN ──┤├──┬── stage 1 ──┬──────── stage 2 ───┬── OUT2 ──┤├──┬── follower ── OUT
               │  40 units   │ X        30 units  │                │  MSF + sink     │
               └── R_BIG ────┘                    ├── active load  R_G to VDD      1 pF
@@ -48,7 +48,7 @@ Pins
      - ground
    * - IN
      - input
-     - AC-coupled on chip through C_IN (18 pF in all), driven from 50 ohm
+     - AC-coupled on chip through C_IN (30 pF in all), driven from 50 ohm
    * - OUT
      - output
      - follower output, about VDD - 0.6 V at DC, to the PA gate
@@ -78,7 +78,9 @@ Operating conditions
 
 The figures in this datasheet were simulated in ngspice with the kit's models
 at the four corners below, unless a row says otherwise. Gain is the output
-voltage over the voltage at the IN pin.
+voltage over the voltage at the IN pin. They were taken with C_IN at 18.3 pF.
+With the 30.3 pF of this revision the gain is about 0.3 dB higher at every
+corner and no row changes its verdict (robdrv design notes, Input coupling).
 
 .. list-table::
    :header-rows: 1

@@ -55,6 +55,159 @@ the VBP diode has its drain on VBP, which follows VDD, and the unit PMOS at
 L = 0.2 um sees a V_SD that follows VDD as well. The gain there goes from
 14.0 to 15.8 dB (``make crossings``).
 
+Input coupling
+--------------
+
+C_IN is 30.3 pF of cap_cmim, as the specification asks (about 30 pF), in six
+58 um plates of 5.0 pF, because the PCell stops at 8 pF. Two plates drive the
+NMOS gates G1 and four the PMOS gates G1P, whose capacitance is twice as
+large, so both gates see the same divider (0.94 at tt, 0.91 with the earlier
+18.3 pF). R_b1 scales down with the PMOS plates so that R_b1 C_IN,p stays at
+0.2 us or less at every corner while its corner at tt stays under 1 MHz. It
+is 31 squares of rppd, 0.5 um wide, whose two heads are 140 ohm in ngspice
+(1.7% of the value). The two bounds leave a narrow window, because the
+product grows by 1.53 times from ff_cold to ss_hot, and the corner at ff_cold
+is 1.22 MHz.
+
+.. list-table:: R_b1 and C_IN,p from ngspice at each corner (scratch runs of the two devices alone, not kept)
+   :header-rows: 1
+
+   * - corner
+     - R_b1 (kohm)
+     - C_IN,p (pF)
+     - R_b1 C_IN,p (us)
+     - corner (MHz)
+   * - tt
+     - 8.01 (20.45)
+     - 20.22 (12.31)
+     - 0.162 (0.252)
+     - 0.98 (0.63)
+   * - ss_cold
+     - 7.16 (18.25)
+     - 22.23 (13.53)
+     - 0.159 (0.247)
+     - 1.00 (0.64)
+   * - ss_hot
+     - 8.92 (22.82)
+     - 22.25 (13.54)
+     - 0.198 (0.309)
+     - 0.80 (0.52)
+   * - ff_cold
+     - 7.16 (18.25)
+     - 18.20 (11.08)
+     - 0.130 (0.202)
+     - 1.22 (0.79)
+
+The figures in parentheses are those of the 18.3 pF coupling with R_b1 at
+20.5 kohm. Note that the G1P node settles more slowly than R_b1 C_IN,p says,
+because VBP's diode adds 1.1 to 1.4 kohm in series with R_b1 and the gates
+add about 3 to 4 pF. A small current injected at G1P with IN on its 50 ohm
+source gives a node time constant of 0.22 us at tt, 0.23 us at ss_cold,
+0.27 us at ss_hot and 0.18 us at ff_cold (0.30, 0.30, 0.37 and 0.25 us with
+18.3 pF), in scratch runs with the core extracted that were not kept.
+
+The larger coupling changes no row's verdict. The table gives each figure
+with 30.3 pF and, in parentheses, with 18.3 pF, from
+``signoff sim signoff/robdrv.toml BENCH --corner CORNER --samples 0`` with the
+core extracted. The tt figures of the earlier coupling and the twotone,
+compression and model figures come from ``make`` runs of the same two
+netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - gain at 500 MHz (at least 12 dB)
+     - 16.29 (15.98)
+     - 14.26 (13.98)
+     - 15.48 (15.21)
+     - 16.91 (16.56)
+   * - 500 MHz tone gain (at least 12 dB)
+     - 16.26 (15.95)
+     - 14.23 (13.95)
+     - 15.45 (15.17)
+     - 16.88 (16.52)
+   * - lower -3 dB edge (at most 40 MHz)
+     - 1.62 (1.78)
+     - 1.65 (1.79)
+     - 1.34 (1.45)
+     - 2.00 (2.19)
+   * - upper -3 dB edge (at least 1000 MHz)
+     - 2414 (2419)
+     - 2458 (2460)
+     - 1990 (1994)
+     - 2847 (2854)
+   * - peaking (at most 1 dB)
+     - 0.256 (0.251)
+     - 0.237 (0.235)
+     - 0.279 (0.275)
+     - 0.267 (0.263)
+   * - supply power (at most 24 mW at tt)
+     - 12.33 (12.33)
+     - 7.96 (7.96)
+     - 9.68 (9.68)
+     - 16.04 (16.03)
+   * - R_F2 loop phase margin (at least 45 deg)
+     - 89.6 (90.2)
+     - 86.3 (86.7)
+     - 89.4 (89.9)
+     - 90.4 (90.9)
+   * - R_BIG loop phase margin (at least 45 deg)
+     - 123.1 (125.6)
+     - 126.6 (129.3)
+     - 123.9 (126.5)
+     - 122.5 (125.1)
+   * - R_FC loop phase margin (at least 45 deg)
+     - 180 (180)
+     - 180 (180)
+     - 180 (180)
+     - 180 (180)
+   * - start-up settling (at most 5 us)
+     - 1.22 (1.20)
+     - 0.98 (1.16)
+     - 1.41 (1.38)
+     - 1.00 (1.01)
+   * - IMD3 at 100 mV per tone (at most -36 dBc)
+     - -47.56 (-47.50)
+     -
+     -
+     -
+   * - output 1 dB compression (at least 200 mV)
+     - 377.7 (373.0)
+     -
+     -
+     -
+   * - model agreement on IMD3 (at most 3 dB)
+     - 0.82 (0.62)
+     -
+     -
+     -
+
+The gain rises by 0.3 dB at every corner, which is the divider moving from
+0.91 to 0.94. Start-up settling does not follow R_b1 C_IN,p, which fell by a
+third, and moves by -0.17 to +0.03 us. The NMOS side is slower instead,
+because R_BIG now works into 10.1 pF (the G1 corner moves from 1.20 to
+0.96 MHz at tt and from 0.98 to 0.78 MHz at ss_hot).
+
+The restoration has three costs, none of which fails a row:
+
+- The plates take 21,000 um2 with their Metal5 borders against 12,800 um2
+  before. The added 8,300 um2 is about half the drawn core's 15,900 um2.
+- The bottom plates load IN with about 190 fF against 110 fF, estimated from
+  Magic's Metal5 area and fringe capacitance to substrate. The input stage is
+  not drawn, so no bench sees this load yet. With 50 ohm it is a pole near
+  17 GHz.
+- At 500 MHz the mixer sees 1.72 pF in parallel with 3.0 kohm at tt
+  (1.66 pF and 4.0 kohm before), without the bottom plates. The lower
+  resistance comes mostly from R_b1, which shunts G1P with 2.5 times the
+  conductance it had. From the 50 ohm source the pin voltage falls by
+  0.04 dB more than before, and the gain rows, taken from the pin, do not
+  see it.
+
 Crossings
 ---------
 
