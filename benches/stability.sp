@@ -31,9 +31,9 @@ cloadi outi 0 1p
 * R_FC loop, probe between core LF and OUT2
 vsl srcl 0 dc 0
 rsl srcl inl 50
-xinl vdd 0 inl xl xl vbpll robdrv_input
-xcorel vdd 0 xl xl outl2 outl2 pl vbpll vbpll2 vbnll robdrv_core
-xrefl vdd 0 vbpll vbpll2 vbnll robdrv_gmref
+xinl vdd 0 inl xl xl vbpl robdrv_input
+xcorel vdd 0 xl xl outl2 outl2 pl vbpl vbpll vbnll robdrv_core
+xrefl vdd 0 vbpl vbpll vbnll robdrv_gmref
 vpl pl outl2 dc 0 ac 1
 ipl 0 pl dc 0 ac 0
 xfolll vdd 0 outl2 outl vbnl robdrv_follower
