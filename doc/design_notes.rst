@@ -106,8 +106,9 @@ source gives a node time constant of 0.22 us at tt, 0.23 us at ss_cold,
 0.27 us at ss_hot and 0.18 us at ff_cold (0.30, 0.30, 0.37 and 0.25 us with
 18.3 pF), in scratch runs with the core extracted that were not kept.
 
-The larger coupling changes no row's verdict. The table gives each figure
-with 30.3 pF and, in parentheses, with 18.3 pF, from
+The larger coupling changes no row's verdict. It was compared on the driver
+with the replica load, before the load moved to its own current density. The
+table gives each figure with 30.3 pF and, in parentheses, with 18.3 pF, from
 ``signoff sim signoff/robdrv.toml BENCH --corner CORNER --samples 0`` with the
 core extracted. The tt figures of the earlier coupling and the twotone,
 compression and model figures come from ``make`` runs of the same two
@@ -511,6 +512,47 @@ the last digit, so the second was not rerun.
 
 Failures while building
 -----------------------
+
+Density load feed in triode at 105 C
+   The first bias of the load at its own density fed a plain VBNL diode, one
+   unit NMOS, from m unit PMOS on VBP. At m = 8, 1.08 V and 105 C (ss with the
+   ss_cold passives) the diode's V_GS reached 0.89 V, so the feed kept 0.19 V
+   of V_DS and sat 0.06 V into triode, and the load NMOS carried 582 uA
+   against about 770 uA meant. The VBNL diode is now level-shifted, so that
+   its drain DN sits well below its gate. These figures are from a scratch run
+   of the schematic that was not kept.
+
+VBNL shifted too far by a PMOS follower
+   The first level shift for VBNL was a PMOS follower from DN. Its V_SG of
+   0.55 to 0.8 V put DN at 0.08 to 0.2 V at -40 C, so the VBNL diode ran in
+   triode and needed a higher V_GS, and the load carried 10.5 unit currents
+   at m = 4. VBNL now sits halfway from DN to VDD on a 150 kohm rppd divider,
+   which leaves the VBNL diode of m = 6 at least 0.07 V above V_DSsat at the
+   four slow points and the ff crossing (doc/loadbenefit/attempt4.rst). The
+   first figures are from a scratch run that was not kept.
+
+VBPL feed in triode with a long follower
+   A 10 um by 2 um NMOS follower from DPL to VBPL has a V_GS of only 0.14 V at
+   105 C, so DPL fell to 0.24 V and the VBPL feed sat 0.2 V into triode. The
+   load PMOS then carried 520 uA against 753 uA in the load NMOS at m = 8.
+   The follower is now 1 um by 0.13 um, whose higher threshold keeps the
+   VBPL feed out of triode at every point of the fourth attempt up to m = 6.
+   The long follower's figures are from scratch runs that were not kept.
+
+Density load fed at half its current
+   The first product schematic drew the VBNL feed as 16.5 um in three
+   fingers, a unit and a half of PMOS, where m/2 = 3 units were meant. The
+   load then ran at 3.5 unit currents at ss_hot instead of 6. The ac bench's
+   load_density figure showed it on the first run, and the feed is now 33 um
+   in six fingers.
+
+TopMetal1 antenna on C_cn's top plate
+   Joining C_cn's top plate to the load NMOS gate in TopMetal1 failed
+   Ant.b_TopMetal1 (cumulative ratio 351.7 against 200), because the plate's
+   311 um2 of TopMetal1 sits on a 1 um2 gate with no diode on the net. The
+   plate now reaches GLN only through TopVia2 and a TopMetal2 strap, and the
+   kit's antenna deck reports no violation. This was a scratch variant of the
+   layout script that was not kept.
 
 Model phase taken against the linear path
    The first model put the nonlinear branch behind the output pole, as the
