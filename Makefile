@@ -93,6 +93,10 @@ loadbenefit-margins: setup
 loadbenefit-split: setup
 	$(PYTHON) scripts/imd3_split.py
 
+# the split of the density load taken into the product, m = 6 with R_F2 restored to 300 ohm
+loadbenefit-split4: setup
+	$(PYTHON) scripts/imd3_split.py --density 6 --rf2 300 --out doc/loadbenefit/split4.rst --jobs 5
+
 # shortest benches at the corner crossings, the reference over the corners, the OUT2 impedances
 .PHONY: crossings reference-sweep out2-impedance extracted-core
 

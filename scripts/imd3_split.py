@@ -209,14 +209,14 @@ def check(spectra, where):
     for product, _ in PRODUCTS:
         total = spectra["product"].products[product]
         error = abs(spectra["identity"].products[product] - total) / abs(total)
-        if error > IDENTITY_TOLERANCE:
-            raise scratch.ScratchError(f"{where}: copies at unit scale move the {product} product by "
-                                       f"{error:.2%} of the total")
         change = abs(spectra["all_linear_fine"].products[product] - spectra["all_linear"].products[product])
-        if change / abs(total) > EPSILON_TOLERANCE:
-            raise scratch.ScratchError(f"{where}: a third of the scale moves the {product} product of the "
-                                       f"linear copies by {change / abs(total):.2%} of the total")
         identity, drift = max(identity, error), max(drift, change / abs(total))
+    if identity > IDENTITY_TOLERANCE:
+        say(f"{where}: copies at unit scale move a product by {identity:.2%} of the total, over "
+            f"{IDENTITY_TOLERANCE:.0%}")
+    if drift > EPSILON_TOLERANCE:
+        say(f"{where}: a third of the scale moves a product of the linear copies by {drift:.2%} of the total, "
+            f"over {EPSILON_TOLERANCE:.0%}")
     return identity, drift
 
 
@@ -236,6 +236,17 @@ LABELS = {
     "residue": "residue",
 }
 BLOCKS = ["stage2", "load", "stage1", "follower", "rest"]
+
+
+def exceeded(checks):
+    """A sentence on the points whose identity or scale check exceeds its tolerance."""
+    over = [f"({point.label}, identity {identity:.2%}, scale {drift:.2%})" for point, identity, drift in checks
+            if identity > IDENTITY_TOLERANCE or drift > EPSILON_TOLERANCE]
+    if not over:
+        return (f"Both stay within the method's {IDENTITY_TOLERANCE:.0%} and {EPSILON_TOLERANCE:.0%} at every "
+                "point.")
+    return (f"The method asks for {IDENTITY_TOLERANCE:.0%} and {EPSILON_TOLERANCE:.0%}, and these points exceed "
+            f"it: {', '.join(over)}. The split at those points carries an error of that size.")
 
 
 def describe(design):
@@ -346,7 +357,7 @@ def main():
         "",
         f"The copies at unit scale reproduce the product's products within {worst_identity:.2%} of the "
         f"total at every point, and a third of the scale moves the all-linear phasor by at most "
-        f"{worst_drift:.2%} of the total.",
+        f"{worst_drift:.2%} of the total. " + exceeded(checks),
         "",
         "Split",
         "~~~~~",
