@@ -24,8 +24,9 @@ xrbig XF G1 VSS rppd w=0.5e-6 l=76e-6 b=0
 * so that the PMOS gates settle quickly at start-up.
 xrb1 VBP G1P VSS rppd w=0.5e-6 l=15.5e-6 b=0
 
-* stage 1, N1 = 40 units
-* 40 units put the driver's gain at 16 dB at tt and 14 dB at ss_cold
+* stage 1, N1 = 28 units
+* 28 units put the driver's gain near 16 dB at tt with R_F2 at 300 ohm. More
+* units raise A1 and lower the input resistance at 500 MHz.
 xs1u1 VDD VSS G1 G1P X robdrv_unit
 xs1u2 VDD VSS G1 G1P X robdrv_unit
 xs1u3 VDD VSS G1 G1P X robdrv_unit
@@ -54,18 +55,6 @@ xs1u25 VDD VSS G1 G1P X robdrv_unit
 xs1u26 VDD VSS G1 G1P X robdrv_unit
 xs1u27 VDD VSS G1 G1P X robdrv_unit
 xs1u28 VDD VSS G1 G1P X robdrv_unit
-xs1u29 VDD VSS G1 G1P X robdrv_unit
-xs1u30 VDD VSS G1 G1P X robdrv_unit
-xs1u31 VDD VSS G1 G1P X robdrv_unit
-xs1u32 VDD VSS G1 G1P X robdrv_unit
-xs1u33 VDD VSS G1 G1P X robdrv_unit
-xs1u34 VDD VSS G1 G1P X robdrv_unit
-xs1u35 VDD VSS G1 G1P X robdrv_unit
-xs1u36 VDD VSS G1 G1P X robdrv_unit
-xs1u37 VDD VSS G1 G1P X robdrv_unit
-xs1u38 VDD VSS G1 G1P X robdrv_unit
-xs1u39 VDD VSS G1 G1P X robdrv_unit
-xs1u40 VDD VSS G1 G1P X robdrv_unit
 
 * estimated wire loads, block not drawn yet
 cg1 G1 VSS 20f

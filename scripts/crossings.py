@@ -30,11 +30,16 @@ CROSSINGS = {
 
 # bench, its post script, and the figures judged here against the specification's limits
 BENCHES = {
-    "ac": (None, {"gain_db": (12, None), "f_low_mhz": (None, 40), "f_high_mhz": (1000, None)}),
+    "ac": (None, {"gain_db": (12, None), "f_low_mhz": (None, 40), "f_high_mhz": (1000, None),
+                  "load_balance": (0.9, None)}),
     "stability": ("benches/stability_post.py", {"pm_main_deg": (45, None), "pm_input_deg": (45, None),
                                                 "pm_load_deg": (45, None)}),
     "startup": ("benches/startup_post.py", {"settle_us": (None, 5)}),
+    "biasloops": ("benches/biasloops.py", {"pm_vbpl_deg": (45, None), "pm_vbnl_deg": (45, None)}),
 }
+
+# benches that are scripts of their own, run with a header and a netlist like signoff's
+COMMANDS = {"biasloops"}
 
 
 def header(corner):
@@ -70,8 +75,32 @@ def deck(bench, corner, core):
     return f"{title}\n{header(corner)}\n{body.replace('$ROOT', str(ROOT))}"
 
 
+def run_command(folder, bench, corner, core):
+    """Run a command bench with the crossing's header and every cell's text as its netlist."""
+    script, _ = BENCHES[bench]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner) + "\n")
+    paths = [Path(line.split(maxsplit=1)[1]) for line in cell_includes(core)]
+    (folder / "cells.spice").write_text("\n".join(path.read_text() for path in paths) + "\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"))
+    result = subprocess.run([sys.executable, str(ROOT / script)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spicerun.SimulationError(f"{script} failed in {folder} (see command.log)")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = spicerun.FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
 def run_bench(folder, bench, corner, core):
     """Run one bench at one crossing and return its figures."""
+    if bench in COMMANDS:
+        return run_command(folder, bench, corner, core)
     post, _ = BENCHES[bench]
     values = spicerun.run_deck(folder, deck(bench, corner, core))
     if post:
