@@ -70,12 +70,8 @@ echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 echo "peaking_db = $&peaking_db"
 
-* stage 2 gain and cancellation balance
-* k is NL/N2 of robdrv_core; tests/test_cells.py holds the two equal
-let k_load = 1/30
+* stage 2 gain, held by core_a2
 let stage2 = mag(v(xdut.out2) / v(xdut.x))
 meas ac a2 find stage2 at=500e6
-let ka23 = k_load * a2 * a2 * a2
-echo "ka23 = $&ka23"
 .endc
 .end

@@ -78,6 +78,7 @@ def deck(bench, corner, core):
 def run_command(folder, bench, corner, core):
     """Run a command bench with the crossing's header and every cell's text as its netlist."""
     script, _ = BENCHES[bench]
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner) + "\n")
     paths = [Path(line.split(maxsplit=1)[1]) for line in cell_includes(core)]

@@ -1,7 +1,6 @@
 """Cell netlist consistency tests."""
 
 import re
-from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -18,14 +17,16 @@ def instances(path, subckt):
     return [pattern.match(line) for line in path.read_text().splitlines() if pattern.match(line)]
 
 
-def test_bench_k_matches_core_units():
+def test_core_unit_counts_match_layout():
+    # the schematic and the layout script must draw the same N2 stage-2 units and NL load units
     core = CELLS / "robdrv_core.sp"
     stage2 = [m for m in instances(core, "robdrv_unit") if m.group(1).split()[2:] == ["X", "XP", "OUT2"]]
-    load = [m for m in instances(core, "robdrv_unit") if m.group(1).split()[4] == "LOAD"]
-    bench = (ROOT / "benches" / "ac.sp").read_text()
-    k = re.search(r"^let k_load = (\d+)/(\d+)$", bench, re.MULTILINE)
-    assert stage2 and load and k
-    assert Fraction(len(load), len(stage2)) == Fraction(int(k.group(1)), int(k.group(2)))
+    load = [m for m in instances(core, "robdrv_unit") if m.group(1).split()[2:] == ["GLN", "GLP", "LOAD"]]
+    script = (ROOT / "layout" / "robdrv_core.py").read_text()
+    n2 = re.search(r"^N2 = (\d+)$", script, re.MULTILINE)
+    nl = re.search(r"^NL = (\d+)$", script, re.MULTILINE)
+    assert n2 and nl
+    assert len(stage2) == int(n2.group(1)) and len(load) == int(nl.group(1)) > 0
 
 
 @pytest.mark.parametrize("path", sorted(CELLS.glob("*.sp")), ids=lambda path: path.name)

@@ -1,16 +1,17 @@
 # robdrv
 
-robdrv is a wideband driver amplifier IP for IHP SG13G2 with 1.2 V sg13_lv devices. It takes an upconversion mixer's output on IN and drives the gate of an on-chip power amplifier, modelled as 1 pF, on OUT, with 12 dB or more of voltage gain at 500 MHz over a band from 40 MHz to 1 GHz. Two inverter stages give the gain and an NMOS source follower gives the drive. The second inverter is linearised by shunt feedback through R_F2 and by an inverter-based active load. The input stage, the second stage and the active load are all built from one unit inverter, so the load's share of the second stage's transconductance is a count of units (k = NL/N2).
+robdrv is a wideband driver amplifier IP for IHP SG13G2 with 1.2 V sg13_lv devices. It takes an upconversion mixer's output on IN and drives the gate of an on-chip power amplifier, modelled as 1 pF, on OUT, with 12 dB or more of voltage gain at 500 MHz over a band from 40 MHz to 1 GHz. Two inverter stages give the gain and an NMOS source follower gives the drive. The second inverter is linearised by shunt feedback through R_F2 and by an inverter-based active load. The input stage, the second stage and the active load are all built from one unit inverter. The load unit runs at m = 6 times the unit current, biased from two diodes that are fingers of the same unit at the same current density, so its share of the second stage's transconductance is a count of units times a mirror ratio of one reference, and its third-order current opposes the second stage's.
 
 Every unit is current-defined. Its NMOS gate is self-biased through R_BIG, R_F2 or R_FC, and its PMOS gate is AC-coupled from the NMOS gate through C_c and biased through R_b from VBP, a diode PMOS fed from a constant-g_m reference. The unit's g_u then follows 1/R_S of the reference, and the stage gain x = N2 g_u R_F2 is a unit count times a ratio of rppd resistors.
 
 ```
-            C_IN 10p+20p             R_F2 190                   C_C2
+            C_IN 10p+20p             R_F2 300                   C_C2
   IN ──┤├──┬── stage 1 ──┬──────── stage 2 ───┬── OUT2 ──┤├──┬── follower ── OUT
-           │  40 units   │ X        30 units  │                │  MSF + sink     │
+           │  28 units   │ X        30 units  │                │  MSF + sink     │
            └── R_BIG ────┘                    ├── active load  R_G to VDD      1 pF
-                                              │   1 unit, R_FC                 (PA gate)
+                                              │   1 unit at 6 I_u, R_FC        (PA gate)
      g_m reference ── VBP ── every unit's PMOS gate (through C_c, R_b)
+                   ── VBPL, VBNL ── the load's gates (level-shifted diodes at 6 I_u density)
      bias: R_REF + diode NMOS ── VBN ── sink gate
 ```
 
@@ -67,11 +68,11 @@ The same run prints more figures at each corner (tt, ss_cold, ss_hot, ff_cold): 
 
 | block | file | contents |
 |---|---|---|
-| robdrv_input | `cells/robdrv_input.sp` | C_IN split between the NMOS and PMOS gates, 40 units, R_BIG, R_b1 |
-| robdrv_core | `cells/robdrv_core.sp` | 30 units, R_F2, one active-load unit with R_FC, the C_c and R_b of both |
+| robdrv_input | `cells/robdrv_input.sp` | C_IN (30 pF) split between the NMOS and PMOS gates, 28 units, R_BIG, R_b1 |
+| robdrv_core | `cells/robdrv_core.sp` | 30 units, R_F2, one active-load unit with R_FC and its two gate couplings, the C_c and R_b of every unit |
 | robdrv_follower | `cells/robdrv_follower.sp` | C_C2, R_G, follower MSF, sink |
 | robdrv_bias | `cells/robdrv_bias.sp` | R_REF, diode NMOS, VBN decoupling |
-| robdrv_gmref | `cells/robdrv_gmref.sp` | beta multiplier with rppd R_S, static start-up, VBP diode and decoupling |
+| robdrv_gmref | `cells/robdrv_gmref.sp` | beta multiplier with rppd R_S, static start-up, VBP diode, the load's level-shifted VBPL and VBNL diodes and their decoupling |
 | robdrv_unit | `cells/robdrv_unit.sp` | the unit inverter, NMOS 5 um and PMOS 11 um at L = 0.2 um |
 | robdrv | `cells/robdrv.sp` | top level, closes the three loops |
 
@@ -99,8 +100,9 @@ Records that are not part of CI are make targets, and each writes its table unde
 | `make crossings` | shortest benches at the four crossings, on the extracted core (`doc/crossings.rst`) |
 | `make reference-sweep` | the g_m reference and its start-up trip point over the corners and crossings (`doc/reference.rst`) |
 | `make out2-impedance` | the core's output and the follower's input impedance at OUT2 (`doc/out2_impedance.rst`) |
-| `make loadbenefit-attempt1`, `-attempt2`, `-attempt3` | the three load_benefit attempts (`doc/loadbenefit/`) |
-| `make loadbenefit-split` | IMD3 split by block and by term at the four slow points (`doc/loadbenefit/split.rst`) |
+| `make loadbenefit-attempt1`, `-attempt2`, `-attempt3`, `-attempt4` | the four load_benefit attempts (`doc/loadbenefit/`) |
+| `make loadbenefit-margins` | the fourth attempt's designs at ss_hot and the ff, 105 C, 1.08 V crossing, and the choice of m (`doc/loadbenefit/attempt4_margins.rst`) |
+| `make loadbenefit-split`, `-split4` | IMD3 split by block and by term at the four slow points, of the replica load and of the load at its own density (`doc/loadbenefit/split.rst`, `split4.rst`) |
 | `make unit-sweep` | length sweep of the self-biased unit of the first cut (`doc/unit_sweep.rst`) |
 | `make floor` | the level search on a resistive divider, its numerical floor |
 | `make layout-png` | the picture of the drawn core |
@@ -114,11 +116,12 @@ A whole CI run (`bash .ci/run` on a clean clone of revision 93ea597 with an empt
 
 | bench | kind | figures |
 |---|---|---|
-| ac | deck | gain at 500 MHz, band edges, peaking, A2 and k A2^3, the follower's bias current, into the load that a row's `cload` sets (1 pF otherwise) |
+| ac | deck | gain at 500 MHz, band edges, peaking, A2, the follower's bias current, the active load's currents, VBPL and VBNL, into the load that a row's `cload` sets (1 pF otherwise) |
 | tone | deck | gain of a 500 MHz tone at 15 mV on the pin, supply power |
 | twotone | command | IMD3 at 100 mV per tone, tone levels, gate swings over the pair overdrive |
 | loadbenefit | command | IMD3 with and without the load at equal level, the follower's own IMD3, gain and peaking without the load, improvement |
 | stability | deck with post | worst phase margin over the downward unity crossings of the R_F2, R_BIG and R_FC loops, min abs(1 + T), loop gain at 500 MHz |
+| biasloops | command | phase margins of the loops that level-shift the VBPL and VBNL diodes, each opened in a copy of the reference |
 | compression | deck with post | output 1 dB compression at 500 MHz from the phasors of each level's waveforms |
 | startup | deck with post | settling after a 1 us supply ramp, idle current, the reference current at the end |
 | model | command | a1 and f_out from the AC gain, a3, a5 and f_nl from a 500 MHz single-tone sweep, the model's and the transistors' IMD3 at 100 mV per tone, imd3_error_db |
