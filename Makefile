@@ -132,6 +132,12 @@ extracted-core: layout
 sweetspot: setup extracted-core
 	$(PYTHON) scripts/sweetspot.py --core build/extracted/robdrv_core.spice
 
+# the results tables of the README and the datasheet, from the last signoff run of both configurations
+.PHONY: results
+results: setup
+	@test -n "$(RUN)" || { echo "make results: name the run, as in RUN=\"the CI run of revision abc1234\""; exit 1; }
+	$(PYTHON) scripts/results_tables.py --run "$(RUN)"
+
 # the datasheet's plots: gain at the four corners, the sweet spot, the core
 datasheet: sweetspot layout-png
 	$(PYTHON) scripts/datasheet_plots.py --core build/extracted/robdrv_core.spice

@@ -11,23 +11,26 @@ supply and temperature listed below.
 Two inverter stages give the gain and an NMOS source follower gives the
 drive. The second stage is linearised by shunt feedback through R_F2 and by an
 inverter-based active load. The input stage, the second stage and the active
-load are all built from one unit inverter, so the load's share of the second
-stage's transconductance is a count of units (k = NL/N2 = 1/30).
+load are all built from one unit inverter. The load unit runs at six times the
+unit current, biased from two diodes that are fingers of the same unit at the
+same current density, so its share of the second stage's transconductance is a
+count of units times a mirror ratio of one reference.
 
 Every unit is current-defined. Its NMOS gate is self-biased through R_BIG,
 R_F2 or R_FC, and its PMOS gate is AC-coupled from the NMOS gate and biased
 from VBP, a diode PMOS fed from a constant-g_m reference. The second stage's
 x = N2 g_u R_F2 is then a unit count times a ratio of rppd resistors, and the
-driver's gain stays within 2.6 dB over the four corners without trim.
+driver's gain stays within 2.5 dB over the four corners without trim.
 
 ::
 
-               C_IN 10p+20p             R_F2 190                   C_C2
+               C_IN 10p+20p             R_F2 300                   C_C2
      IN ──┤├──┬── stage 1 ──┬──────── stage 2 ───┬── OUT2 ──┤├──┬── follower ── OUT
-              │  40 units   │ X        30 units  │                │  MSF + sink     │
+              │  28 units   │ X        30 units  │                │  MSF + sink     │
               └── R_BIG ────┘                    ├── active load  R_G to VDD      1 pF
-                                                 │   1 unit, R_FC                 (PA gate)
+                                                 │   1 unit at 6 I_u, R_FC        (PA gate)
         g_m reference ── VBP ── every unit's PMOS gate (through C_c, R_b)
+                      ── VBPL, VBNL ── the load's gates (level-shifted diodes at 6 I_u density)
         bias: R_REF + diode NMOS ── VBN ── sink gate
 
 Pins
@@ -48,7 +51,11 @@ Pins
      - ground
    * - IN
      - input
-     - AC-coupled on chip through C_IN (30 pF in all), driven from 50 ohm
+     - AC-coupled on chip through C_IN (30.3 pF in all), driven from 50 ohm.
+       At 500 MHz the mixer sees 2.0 to 2.3 kohm in parallel with 1.21 to
+       1.32 pF over the four corners (S11 -0.36 to -0.42 dB against 50 ohm):
+       a high impedance, not a match. The pin sits at no DC level of its own
+       that the mixer must meet.
    * - OUT
      - output
      - follower output, about VDD - 0.6 V at DC, to the PA gate
@@ -78,9 +85,7 @@ Operating conditions
 
 The figures in this datasheet were simulated in ngspice with the kit's models
 at the four corners below, unless a row says otherwise. Gain is the output
-voltage over the voltage at the IN pin. They were taken with C_IN at 18.3 pF.
-With the 30.3 pF of this revision the gain is about 0.3 dB higher at every
-corner and no row changes its verdict (robdrv design notes, Input coupling).
+voltage over the voltage at the IN pin.
 
 .. list-table::
    :header-rows: 1
@@ -119,172 +124,62 @@ corner and no row changes its verdict (robdrv design notes, Input coupling).
 Performance
 -----------
 
-The figures come from the CI run of ``signoff run signoff/robdrv.toml`` on a
-clean clone of revision 93ea597, whose verdict was SIGNOFF OPEN. Later
-revisions change only the documents. Each cell gives the driver with the
-core's capacitance-only extraction from the drawn layout. Where the same bench
-with the core's schematic
-(``signoff sim signoff/robdrv.toml BENCH --schematic --samples 0`` on revision
-c184d15, whose schematics are the same) gives a different figure, that figure
-follows in parentheses. The model and follower rows were not run on the
-schematic. The
-mismatch run was made with the extracted core only. The input stage, follower,
-bias and reference are schematics with estimated wire loads in both.
+Every figure of this section comes from one run of the two configurations,
+named in the first line below, and is judged by a row at every corner that
+the row names. Limits are the specification's, except rows marked "project
+row", which hold the project's own limit. Stretch rows print a figure and
+gate nothing: S11 and the input-referred PSRR have no limit, and the 3 pF
+rows are outside the operating conditions. A blank cell is a corner at which
+the row is not specified.
 
-Limits are the specification's, except the peaking, model gain and follower
-current rows, which are the project's own. The two model rows compare the
-fitted model with the transistors and come from the model benches of the same
-run. A blank cell is a corner at which the row is not specified.
-Stretch rows are printed and gate nothing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 11 11 11 11 11 17
-
-   * - parameter
-     - limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - status
-   * - small-signal gain at 500 MHz (dB)
-     - at least 12
-     - 15.98 (15.96)
-     - 13.98 (13.96)
-     - 15.21 (15.19)
-     - 16.56 (16.54)
-     - met
-   * - gain of a 500 MHz tone, 15 mV at the pin (dB)
-     - at least 12
-     - 15.95 (15.93)
-     - 13.95 (13.93)
-     - 15.17 (15.15)
-     - 16.52 (16.50)
-     - met
-   * - lower -3 dB edge (MHz)
-     - at most 40
-     - 1.78
-     - 1.79
-     - 1.45 (1.46)
-     - 2.19
-     - met
-   * - upper -3 dB edge (MHz)
-     - at least 1000
-     - 2419 (2433)
-     - 2460 (2499)
-     - 1994 (2013)
-     - 2854 (2859)
-     - met
-   * - IMD3, tones at 475 and 500 MHz, 100 mV peak each at OUT (dBc)
-     - at most -36
-     - -47.5
-     - -45.5 (-45.4)
-     - -43.6
-     - -48.2 (-48.1)
-     - met
-   * - IMD3 over 30 fixed-seed mismatch samples (dBc)
-     - at most -36
-     - worst -47.3
-     -
-     -
-     -
-     - met
-   * - IMD3 improvement from the active load (dB)
-     - at least 3
-     -
-     - -6.87 to -1.62
-     -
-     -
-     - not met, see below
-   * - R_F2 loop phase margin (deg)
-     - at least 45
-     - 90.2 (90.9)
-     - 86.7 (87.3)
-     - 89.9 (90.5)
-     - 90.9 (91.7)
-     - met
-   * - R_BIG loop phase margin (deg)
-     - at least 45
-     - 125.6 (125.7)
-     - 129.3 (129.4)
-     - 126.5
-     - 125.1 (125.2)
-     - met
-   * - R_FC loop phase margin (deg)
-     - at least 45
-     - 180
-     - 180
-     - 180
-     - 180
-     - met, loop gain at most 0.12
-   * - output 1 dB compression at 500 MHz (mV peak)
-     - at least 200
-     - 373.0 (372.4)
-     - 330.7 (330.3)
-     - 321.4 (321.6)
-     - 392.4 (391.4)
-     - met
-   * - supply power (mW)
-     - at most 24
-     - 12.33
-     -
-     -
-     -
-     - met
-   * - start-up settling after a 1 us supply ramp (us)
-     - at most 5
-     - 1.20
-     - 1.16
-     - 1.38
-     - 1.01
-     - met
-   * - peaking above the 500 MHz gain (dB)
-     - at most 1
-     - 0.25 (0.26)
-     - 0.23 (0.24)
-     - 0.28
-     - 0.26 (0.27)
-     - met
-   * - model's IMD3 against the transistors' at 100 mV per tone (dB)
-     - at most 3
-     - 0.62
-     - 0.10
-     - 0.68
-     - 0.64
-     - met
-   * - model's small-signal gain at 500 MHz (dB)
-     - at least 12
-     - 15.98
-     - 13.98
-     - 15.21
-     - 16.56
-     - met
-   * - follower bias current (mA)
-     - at least 2
-     - 4.09
-     - 3.05
-     - 3.02
-     - 5.53
-     - met
-   * - stretch: IMD3 at tt (dBc)
-     - at most -42
-     - -47.5
-     -
-     -
-     -
-     - met
-   * - stretch: upper -3 dB edge at tt (MHz)
-     - at least 1500
-     - 2419 (2433)
-     -
-     -
-     -
-     - met
+.. include:: results.rst
 
 The R_FC loop's gain never reaches 1, so its margin is printed as 180 degrees.
 IMD3 is the worse of the two products (450 and 525 MHz) over the weaker
-output tone, with both output tones set to 100 mV peak.
+output tone, with both output tones set to 100 mV peak. HD2 and HD3 are taken
+with one 500 MHz tone whose level is set within 1% of 200 mV peak on OUT from
+the AC gain, the envelope peak of the two IMD3 tones. The supply power is
+taken while the driver amplifies the 15 mV tone of the function row.
+
+What a radio designer asks for first
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Input.* The impedance into IN at 500 MHz, with the 50 ohm source and 1 pF on
+OUT in place, is a resistance of 2.0 to 2.3 kohm in parallel with 1.21 to
+1.32 pF. The capacitance is C_IN in series with the input stage's gates
+(about 1.3 pF together); the bench does not split the resistance into its
+sources. A 50 ohm source loses under 0.3 dB into it, and S11 is -0.36 to
+-0.42 dB: the input is not matched, because the mixer drives it directly on
+chip. A mixer with a higher output impedance sees the 1.3 pF first: its pole
+with 1.3 pF is at 500 MHz for about 245 ohm.
+
+*Noise.* Output noise at 500 MHz is 5.6 to 8.2 nV/sqrt(Hz) and the noise
+figure against the 50 ohm source at 290 K is 1.6 to 3.0 dB, both from
+ngspice's .noise with the corner's temperature on every device of the driver.
+The bench checks itself: the source's own noise at OUT over 4kTR times the
+squared gain reads 1.000 within 2 ppm at every corner.
+
+*Distortion.* HD2 is -38.7 to -45.4 dBc and HD3 -41.2 to -51.8 dBc at 200 mV
+peak on OUT. HD2 is the weaker figure at both slow corners, and a second
+harmonic of a carrier below 500 MHz lands in the band, so HD2 is the figure
+to watch.
+
+*Supply.* The gain from VDD to OUT at 500 MHz is 6.6 to 9.1 dB, so OUT moves
+more than VDD does (PSRR -6.6 to -9.1 dB). Referred to the input it is 8.0 to
+8.2 dB below the signal gain: a ripple on VDD reaches OUT as a ripple of about
+0.4 times its size on IN would. Decouple VDD at the driver.
+
+*Load.* Into 0.5, 1, 2 and 3 pF on OUT the gain at 500 MHz moves by at most
+0.41 dB at any corner (ss_hot), and the upper edge falls from 1.49 to 1.84 GHz at
+0.5 pF to 1.01 to 1.45 GHz at 3 pF. The 3 pF figures stand beside the
+driver of A Wideband Multi-Stage Inverter-Based Driver Amplifier for
+IEEE 802.22 WRAN Transmitters (Qi, Un, Yu, Mak and Martins, section 4),
+which gives 17.6 dB and a -3 dB band of 5.6 MHz to 2.17 GHz into 3 pF at
+14.6 mW and 1.2 V, simulated in another CMOS process. At tt into 3 pF robdrv
+gives 16.50 dB and 1.23 GHz at 12.43 mW. The upper edge is lower, because the
+density load and the longer R_F2 trade bandwidth for linearity and for gain
+over the corners; the 1 GHz band edge still holds into 3 pF at every corner,
+by 7 MHz at ss_hot.
 
 .. figure:: datasheet_gain.png
    :alt: small-signal gain against frequency at the four corners
@@ -292,8 +187,9 @@ output tone, with both output tones set to 100 mV peak.
    Small-signal gain from 1 MHz to 10 GHz at the four corners, with the
    40 MHz to 1 GHz band shaded and the 12 dB limit dashed. It was made
    outside CI by ``make datasheet`` with the core's capacitance-only
-   extraction and every other block as its schematic. The 500 MHz gain and band edges that this run prints match the
-   extracted figures in the table above within 1 MHz.
+   extraction and every other block as its schematic. The 500 MHz gain and the
+   band edges that this run printed equal those of the table above to the
+   digits shown.
 
 Active load
 -----------
@@ -301,35 +197,35 @@ Active load
 The specification asks the active load to improve IMD3 by at least 3 dB
 against the same driver without it, at equal output level. It is taken at
 slow process with the ss_cold passives, at both ends of the supply and
-temperature ranges. In the CI run the load makes IMD3 worse at all four
-points, so the row is not met and stands on the pending list.
+temperature ranges (the table under Performance).
 
-.. list-table::
-   :header-rows: 1
+The load is one unit inverter biased at six times the unit current. Its NMOS
+and PMOS gates are each AC-coupled from R_FC's node, and each is biased from
+a diode of the reference built of the same unit's fingers at the same
+current density (VBNL and VBPL). At six times the density its own
+third-order current opposes the second stage's, by 167 to 178 degrees at the
+four slow points (design notes, Active load at its own current density), so
+the load now cancels where the earlier replica of stage 2's unit added. The
+improvement is 7.07 dB at 1.32 V and -40 C, 0.21 dB at 1.08 V and -40 C, and
+-1.16 and -0.54 dB at the two 105 C points, so the row is not met and stands
+on the pending list. IMD3 with the load is better than the earlier product's
+at all four points (-52.59, -66.38, -44.30 and -52.24 dBc against -45.44,
+-50.62, -42.39 and -49.30 dBc), and every IMD3 figure under Performance is
+taken with the load in place, meeting the specification's -36 dBc by
+10.0 dB or more at every corner.
 
-   * - point
-     - improvement (dB), extracted core
-   * - 1.08 V, -40 C
-     - -5.08
-   * - 1.32 V, -40 C
-     - -6.87
-   * - 1.08 V, 105 C
-     - -1.62
-   * - 1.32 V, 105 C
-     - -2.05
-
-An IMD3 split by block and by term explains the result. Most of the second
-stage's third-order product comes from the cross term between its gate and
-drain nonlinearity, which a load driven from its gates cannot cancel. The
-load's own products fall within 5 to 14 degrees of the second stage's, so the
-two add instead of cancelling. Three attempts at the row are recorded in the
-design notes (section Attempts at load_benefit), each with a different
-mechanism: the unit counts and R_F2 with tracking bias, the load driven
-through a tracking gate divider, and the drain-side terms. None reached 3 dB
-at any point, and the best design read -2.13 dB at its worst point. The
-product keeps the load at one unit, the smallest count. Every IMD3 figure in
-the table above is taken with the load in place, and it meets the
-specification's -36 dBc by 7.6 dB or more.
+Four attempts at the row are recorded in the design notes (section Attempts at
+load_benefit): the unit counts and R_F2 with tracking bias, the load driven
+through a tracking gate divider, the drain-side terms, and the load at its own
+current density, which is the product. The IMD3 split of that design (made
+with stage 1 at 40 units, before stage 1 was cut to 28) shows why the hot
+points fall short: at 105 C the load's own drain term, in phase with the
+second stage, undoes most of its gate term, so the load takes only 11 to 24%
+off the total there, against 45 to 270% at -40 C.
+At ss_hot the load's PMOS keeps 0.09 V of V_DS above V_DSsat, and six times
+is the largest density that keeps the 0.08 V that the two-tone swing at OUT2
+takes from it. The load_balance row holds the load's PMOS current at 0.9 or
+more of its NMOS current at every corner.
 
 .. figure:: sweetspot.png
    :alt: IMD3 against output level with and without the active load
@@ -339,10 +235,15 @@ specification's -36 dBc by 7.6 dB or more.
    are the model, fitted at tt to each variant of the driver, and the dots are
    the transistors. The table is in the design notes (Sweet spot).
 
-With the load, a3 and a5 have the same sign, so there is no sweet spot: IMD3
-rises steadily with level, about 5 dB above the driver without the load at
-every level. At 100 mV per tone the model reads -48.1 dBc with the load and -52.9 dBc
-without it, against -47.5 and -52.1 dBc on the transistors.
+No sweet spot appears. With the load at its own density, a3 and a5 still
+have the same sign at every corner (the model table under Performance), and
+on the transistors at tt IMD3 rises steadily with level (-76.3, -53.65 and
+-38.4 dBc at 30, 100 and 160 mV per tone), with no dip. At tt the load now
+makes little difference: at 100 mV per tone the transistors read -53.65 dBc
+with the load and -53.53 dBc without it, and the model -53.85 and -54.42 dBc.
+The model fitted without the load puts f_nl at its upper bound (10 THz),
+which means that it found no lag in the odd products to fit. The load's
+benefit lies at the cold slow points, as the table above shows.
 
 Behavioural model
 -----------------
@@ -373,86 +274,41 @@ with the parameters of your corner:
    * in .spiceinit
    osdi build/model/robdrv.osdi
 
-   .model robdrv_tt robdrv a1=6.3912 f_out=2.8591e9 a3=-112.08 a5=-14716 f_nl=3.3154e9
+   .model robdrv_tt robdrv a1=7.1346 f_out=1.6738e9 a3=-55.752 a5=-33577 f_nl=5.8627e9
    nrobdrv in out robdrv_tt
 
 The model bench fits the parameters at each corner from the transistors with
 the core extracted: a1 and f_out from the AC gain between 100 MHz and 1 GHz,
 and a3, a5 and f_nl from the complex gain of a 500 MHz tone with the output at
-20 to 200 mV peak. The fit never sees a two-tone result. Each figure below is
-from the CI run named under Performance, and the same as
-``signoff sim signoff/robdrv.toml model --samples 0`` gives.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - a1
-     - f_out (MHz)
-     - a3 (1/V^2)
-     - a5 (1/V^4)
-     - f_nl (MHz)
-     - model IMD3 (dBc)
-     - transistor IMD3 (dBc)
-     - agreement (dB)
-   * - tt
-     - 6.3912
-     - 2859.1
-     - -112.08
-     - -14716
-     - 3315.4
-     - -48.13
-     - -47.50
-     - 0.62
-   * - ss_cold
-     - 5.0690
-     - 3017.8
-     - -78.028
-     - -5072.4
-     - 3498.2
-     - -45.38
-     - -45.48
-     - 0.10
-   * - ss_hot
-     - 5.8924
-     - 2303.8
-     - -113.84
-     - -28046
-     - 3133.9
-     - -44.29
-     - -43.61
-     - 0.68
-   * - ff_cold
-     - 6.8041
-     - 3379.6
-     - -128.46
-     - -16596
-     - 3651.2
-     - -48.83
-     - -48.20
-     - 0.64
+20 to 200 mV peak. The fit never sees a two-tone result. The parameters
+at every corner, with the model's IMD3 against the transistors', are in the
+last table under Performance, from the run named there; the same figures come
+from ``signoff sim signoff/robdrv.toml model --samples 0``.
 
 The model holds near 500 MHz and up to 200 mV peak at the output, which is
 the envelope peak of two 100 mV tones. Beyond that it folds back. It does not
-carry the transistors' extra phase at 500 MHz (10 to 15 degrees, like a delay
-of about 70 ps), its AM-PM, the lower band edge, or the output's DC level and
+carry the transistors' extra phase at 500 MHz (9 to 14 degrees, like a delay
+of about 65 ps), its AM-PM, the lower band edge, or the output's DC level and
 drive, so use the transistors for those. a3 and a5 have the same sign at
 every corner, so the model shows no sweet spot.
 
 Layout
 ------
 
-The core (the second stage, the active load, R_F2, R_FC and the PMOS
-coupling and bias of both) is drawn with the kit's PCells and measures 138 by
-115 um. It is clean in DRC and LVS in the CI run of
-``signoff run signoff/robdrv_core.toml``, and every driver figure above
+The core (the second stage, the active load at the centre of the unit rows,
+R_F2, R_FC, the load's two gate couplings and the PMOS coupling and bias of
+every unit) is drawn with the kit's PCells and measures 138.0 by 120.8 um
+(16668 um^2). It is clean in DRC and LVS in the run named under Performance
+(``signoff run signoff/robdrv_core.toml``), and every driver figure above
 simulates its capacitance-only extraction. The input stage, follower, bias and
 g_m reference are not drawn yet and are simulated as schematics with
 estimated wire loads.
 
 The core's VDD and VSS rails are 4 um of Metal1 under 4 um of Metal2, fed
-from the labelled end. Metal1 alone carries 4 mA at the kit's 1 mA/um, against
-the core's 3.55 mA at ff, 105 C, 1.08 V, so you can feed them on either metal.
+from the labelled end. Metal1 alone carries 4 mA at the kit's 1 mA/um. The
+core draws about 3.5 mA at ff_cold, the 30 units at 89 uA and the load's
+0.83 mA from the ac bench of the same run, so you can feed the rails on
+either metal.
 
 .. figure:: robdrv_core.png
    :alt: layout of the robdrv core

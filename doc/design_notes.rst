@@ -235,7 +235,10 @@ rows pm_vbpl and pm_vbnl hold their margins to 45 degrees.
 The load's conductance lowers A2, so R_F2 is 13.3 um long (about 300 ohm at
 tt), which restores A2 to the replica-load driver's over the four slow
 points. The longer R_F2 also raises the impedance at X, and the driver's gain
-rises by about 3 dB at every corner. The ac bench reads the load's DC
+rose by about 3 dB at every corner. Stage 1 was then cut from 40 to 28 units,
+which brings the gain back to 16.70 dB at tt and 14.82 dB at ss_cold, saves
+about 1 mA, and lifts the input resistance over its row (failure Input
+resistance under its first row, below). The ac bench reads the load's DC
 currents from a unit outside the driver, with its gates on VBNL and VBPL and
 its drain held at OUT2 by a sensing source, because the extracted core does
 not name its devices. The project row load_balance holds the PMOS current at
@@ -317,7 +320,8 @@ transistors at 100 mV per tone through the same level search, and
 imd3_error_db is the magnitude of the difference.
 
 Note that the odd part is matched in phase against IN, not against the linear
-path. The transistors' AC phase at 500 MHz is about 12 degrees more than the
+path. The figures of this paragraph are of the driver with the replica load
+(CI run of revision 93ea597). The transistors' AC phase at 500 MHz is about 12 degrees more than the
 pole that fits their gain (a lag like a delay of about 70 ps), while their odd
 products lag IN by only 8.5 to 9.0 degrees at every corner, about as much as
 that pole. Against the linear path the odd products therefore lead, by 10.5 to
@@ -330,74 +334,37 @@ odd part's magnitude, so the model's IMD3 does not depend on that angle. The
 first fit, with the plan's literal structure, is kept under the failures
 below.
 
-.. list-table:: Fitted model and agreement (``signoff sim signoff/robdrv.toml model --samples 0``, core extracted)
-   :header-rows: 1
-
-   * - corner
-     - a1
-     - f_out (MHz)
-     - a3 (1/V^2)
-     - a5 (1/V^4)
-     - f_nl (MHz)
-     - IMD3 model (dBc)
-     - IMD3 transistors (dBc)
-     - error (dB)
-   * - tt
-     - 6.391
-     - 2859
-     - -112.1
-     - -14716
-     - 3315
-     - -48.13
-     - -47.50
-     - 0.62
-   * - ss_cold
-     - 5.069
-     - 3018
-     - -78.03
-     - -5072
-     - 3498
-     - -45.38
-     - -45.48
-     - 0.10
-   * - ss_hot
-     - 5.892
-     - 2304
-     - -113.8
-     - -28046
-     - 3134
-     - -44.29
-     - -43.61
-     - 0.68
-   * - ff_cold
-     - 6.804
-     - 3380
-     - -128.5
-     - -16596
-     - 3651
-     - -48.83
-     - -48.20
-     - 0.64
+The model was refitted at every corner to the product with the load at its
+own density. Its parameters and its agreement on IMD3 (0.20, 0.95, 0.54 and
+0.25 dB at tt, ss_cold, ss_hot and ff_cold) are the last table of the
+datasheet's Performance section, written by ``scripts/results_tables.py``
+from the run named there. With the density load a3 is smaller than with the
+replica load (-55.8 against -112.1 /V^2 at tt), and a5 larger, and the two
+keep the same sign at every corner.
 
 The modelgain bench repeats only the AC fit and prints the model's own
 small-signal gain at 500 MHz from an AC run of the compiled model, for the
-project row model_gain (at least 12 dB). It reads 15.981, 13.981, 15.206 and 16.561 dB at tt, ss_cold, ss_hot and
-ff_cold (``signoff sim signoff/robdrv.toml modelgain --samples 0``), each
-within 0.004 dB of the transistors' gain at 500 MHz.
+project row model_gain (at least 12 dB). In the run named in the datasheet it
+reads 16.70, 14.82, 15.94 and 17.26 dB at tt, ss_cold, ss_hot and ff_cold,
+each within 0.005 dB of the transistors' gain at 500 MHz.
 
 Sweet spot
 ~~~~~~~~~~
 
 ``make sweetspot`` fits the model at tt to the driver with and without the
 active load, sweeps the model's output level from 10 to 200 mV per tone, and
-runs the transistors at 30, 100 and 160 mV per tone beside it. a3 and a5
-have the same sign at every corner, with the load and without it, so the
-products of third and fifth order add and the model shows no sweet spot. The
-load raises a3 from -69.1 to -112.1 /V^2 and costs about 5 dB of IMD3 at
-every level, as the load_benefit row finds at the slow points. Above 100 mV
-per tone the two-tone envelope lies beyond the 200 mV peak that the fit
-covers, and the model reads 2.3 to 3.2 dB better than the transistors at
-160 mV.
+runs the transistors at 30, 100 and 160 mV per tone beside it. It was rerun
+on the product with the load at its own density (core extracted), and no
+sweet spot appears at tt: IMD3 on the transistors rises steadily from
+-76.3 dBc at 30 mV to -53.65 dBc at 100 mV and -38.4 dBc at 160 mV. a3 and
+a5 of the model keep the same sign at every corner in the model bench's fits,
+so the model shows no sweet spot at any corner either; no transistor sweep
+was run at the other corners. At tt the load lowers a3 from -99.2 to
+-55.8 /V^2, and IMD3 with and without it differs by 0.1 dB at 100 mV per
+tone; the fitted model reads the load about 1 dB better below 70 mV and up to
+3 dB worse at 200 mV. The fit without the load ends at its upper bound for
+f_nl. With the replica load the same target found a3 raised from -69.1 to
+-112.1 /V^2 and about 5 dB of IMD3 lost at every level.
 
 .. include:: sweetspot.rst
 
@@ -415,12 +382,13 @@ a copy of the project before it reruns the row that the fault aims at, at
 every corner.
 
 R_F2 as rsil
-   R_F2 is instanced as rsil at the same 12 um by 8.5 um, in the core's
+   R_F2 is instanced as rsil at the same 12 um by 13.3 um, in the core's
    schematic and in its layout script, so the extracted core carries it too.
    Salicided poly has about 7 ohm a square against about 260 for rppd, the
-   R_F2 loop loses nearly all of its gain, and the transistors' gain at
-   500 MHz falls to -5.2 to -3.0 dB. The fault aims at model_gain, which reads
-   -5.16 to -3.02 dB against at least 12 in the faults check.
+   R_F2 loop loses nearly all of its gain, and the driver's gain collapses.
+   The fault aims at model_gain, which reads -10.47 to -6.96 dB against at
+   least 12 in the faults check of the run named in the datasheet. (With the
+   replica load and R_F2 at 8.5 um it read -5.16 to -3.02 dB.)
 
 Follower sink at a quarter of its ratio
    The sink has 40 fingers of 5 um in place of 160, so it mirrors the bias
@@ -574,6 +542,13 @@ since the OUT2 envelope at the two-tone peak takes about 0.08 V of it.
 105 C, 1.08 V crossing, and m = 6 is the largest whose load PMOS keeps 0.08 V
 there (0.090 and 0.111 V, against 0.062 and 0.087 V at m = 8). At the ff
 crossing the load NMOS of m = 6 keeps only 0.036 V, which no row holds.
+
+In the product, with the core drawn and extracted and stage 1 cut from 40 to
+28 units, the loadbenefit bench reads 0.21, 7.07, -1.16 and -0.54 dB at the
+four points, and IMD3 with the load -52.59, -66.38, -44.30 and -52.24 dBc, so
+the product still beats the replica-load driver at every point (the run named
+in the datasheet). The schematic grid above, with 40 units in stage 1, read
+0.84, 9.07, -0.91 and -0.23 dB for the same design.
 
 .. include:: loadbenefit/attempt4.rst
 

@@ -40,8 +40,10 @@ Findings of the first review
      - With k = 1/3 and A2 = 1.8, k A2^3 = 1.85 and the null is lost. A2
        moves with g_u R_F2 over the corners.
      - high
-     - g_u now tracks 1/R_S, so A2 moves only from 3.90 (ss_cold) to 4.86
-       (ff_cold). The ac bench prints ``a2`` and ``ka23`` at every corner.
+     - g_u now tracks 1/R_S, so A2 moves only from 3.95 (ss_cold) to 4.37
+       (ff_cold) in the ac bench, which prints ``a2`` at every corner. With
+       the load at its own current density (DR17, DR18), the load's
+       cancellation is set by its density, not by k A2^3.
      - The ac bench, and the imd3 and load_benefit rows.
    * - DR4
      - A model fitted to HD3 misjudges IMD3 by 3.6 dB or more near the
@@ -132,8 +134,11 @@ Cases raised after the first review
      - Held in simulation. On the current-defined units the load makes IMD3
        worse at all four slow points for every k from 1/30 to 4/30, with or
        without a tracking gate divider and with a longer L (design notes,
-       three attempts). The product keeps k = 1/30. The row stays open.
-     - The load_benefit row (pending, with its figure) and the three attempt
+       three attempts). A fourth attempt ran one load unit at six times the
+       unit current, where its third-order current opposes stage 2's; it
+       improves IMD3 at the cold points and not at the hot ones, and is now
+       the product. The row stays open.
+     - The load_benefit row (pending, with its figure) and the four attempt
        targets.
    * - 2
      - The level search reset the circuit, so each transient drew new
