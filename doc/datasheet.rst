@@ -53,7 +53,8 @@ Pins
      - input
      - AC-coupled on chip through C_IN (30.3 pF in all), driven from 50 ohm.
        At 500 MHz the mixer sees 2.0 to 2.3 kohm in parallel with 1.21 to
-       1.32 pF over the four corners (S11 -0.36 to -0.42 dB against 50 ohm):
+       1.32 pF over the four corners (S11 -0.36 to -0.42 dB against 50 ohm,
+       from the run named under Performance, core extracted):
        a high impedance, not a match. The pin sits at no DC level of its own
        that the mixer must meet.
    * - OUT
@@ -144,6 +145,10 @@ taken while the driver amplifies the 15 mV tone of the function row.
 What a radio designer asks for first
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+Every figure of this subsection is from the run named at the head of the
+Performance table, with the core's capacitance-only extraction and the other
+blocks as schematics.
+
 *Input.* The impedance into IN at 500 MHz, with the 50 ohm source and 1 pF on
 OUT in place, is a resistance of 2.0 to 2.3 kohm in parallel with 1.21 to
 1.32 pF. The capacitance is C_IN in series with the input stage's gates
@@ -205,12 +210,14 @@ a diode of the reference built of the same unit's fingers at the same
 current density (VBNL and VBPL). At six times the density its own
 third-order current opposes the second stage's, by 167 to 178 degrees at the
 four slow points (design notes, Active load at its own current density), so
-the load now cancels where the earlier replica of stage 2's unit added. The
+the load now cancels where the earlier replica of stage 2's unit added. In
+the run named under Performance, with the core extracted, the
 improvement is 7.07 dB at 1.32 V and -40 C, 0.21 dB at 1.08 V and -40 C, and
 -1.16 and -0.54 dB at the two 105 C points, so the row is not met and stands
 on the pending list. IMD3 with the load is better than the earlier product's
 at all four points (-52.59, -66.38, -44.30 and -52.24 dBc against -45.44,
--50.62, -42.39 and -49.30 dBc), and every IMD3 figure under Performance is
+-50.62, -42.39 and -49.30 dBc, the earlier product's from the CI run of
+revision 93ea597, core extracted), and every IMD3 figure under Performance is
 taken with the load in place, meeting the specification's -36 dBc by
 10.0 dB or more at every corner.
 
@@ -235,7 +242,8 @@ more of its NMOS current at every corner.
    are the model, fitted at tt to each variant of the driver, and the dots are
    the transistors. The table is in the design notes (Sweet spot).
 
-No sweet spot appears. With the load at its own density, a3 and a5 still
+No sweet spot appears (``make sweetspot`` outside CI, core extracted, with
+the model bench's fits from the run named under Performance). With the load at its own density, a3 and a5 still
 have the same sign at every corner (the model table under Performance), and
 on the transistors at tt IMD3 rises steadily with level (-76.3, -53.65 and
 -38.4 dBc at 30, 100 and 160 mV per tone), with no dip. At tt the load now

@@ -74,7 +74,7 @@ load_benefit (at least 3 dB, out of reach and pending) reads 0.21 dB at 1.08 V, 
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, low resistors, high capacitors), ss_hot (1.08 V, 105 C, high resistors and capacitors) and ff_cold (1.32 V, -40 C, low resistors and capacitors). The active-load improvement is taken at ss process with the ss_cold passives at 1.08 and 1.32 V and at -40 and 105 C.
 
-The active load is one unit run at six times the unit current from two level-shifted diodes of the reference (design notes, Active load at its own current density). In that CI run the improvement (load_benefit) reads 0.21, 7.07, -1.16 and -0.54 dB at (1.08 V, -40 C), (1.32 V, -40 C), (1.08 V, 105 C) and (1.32 V, 105 C): above the specification's 3 dB at one point, and below zero at both hot points. IMD3 with the load reads -52.59, -66.38, -44.30 and -52.24 dBc there, better at every point than the -45.44, -50.62, -42.39 and -49.30 dBc of the earlier product, whose load was a replica of stage 2's unit at stage 2's current density. That is why the density load is the product, though the row is not met. The row stays on the pending list with its best figure, and the lock records it as out of reach with the three attempts at stage 2's density; the fourth attempt, at the load's own density, is recorded beside them (`make loadbenefit-attempt4`, `-margins`, `-split4`).
+The active load is one unit run at six times the unit current from two level-shifted diodes of the reference (design notes, Active load at its own current density). In that CI run the improvement (load_benefit) reads 0.21, 7.07, -1.16 and -0.54 dB at (1.08 V, -40 C), (1.32 V, -40 C), (1.08 V, 105 C) and (1.32 V, 105 C): above the specification's 3 dB at one point, and below zero at both hot points. IMD3 with the load reads -52.59, -66.38, -44.30 and -52.24 dBc there, better at every point than the -45.44, -50.62, -42.39 and -49.30 dBc of the earlier product (CI run of revision 93ea597, core extracted), whose load was a replica of stage 2's unit at stage 2's current density. That is why the density load is the product, though the row is not met. The row stays on the pending list with its best figure, and the lock records it as out of reach with the three attempts at stage 2's density; the fourth attempt, at the load's own density, is recorded beside them (`make loadbenefit-attempt4`, `-margins`, `-split4`).
 
 The drawn core is checked by `signoff run signoff/robdrv_core.toml` in the same CI run: DRC and LVS are clean, the planted drain-contact fault is caught by LVS (the load unit's NMOS drain loses its via to the LOAD wire; LVS reports "port LOAD lacks 1 sg13_lv_nmos source/drain"), and stage 2's gain on the extracted core (the core_a2 row, at least 3.5) is 4.38, 3.96 and 4.41 at tt, ss_cold and ff_cold. signoff holds that row open, and it is listed as pending, because the reference, follower and bias that the core's bench needs are not drawn.
 
@@ -86,7 +86,7 @@ The driver's configuration plants two circuit faults in copies of the project, a
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
-| IN | input | AC-coupled through C_IN, driven from 50 ohm; at 500 MHz it looks like 2.0 to 2.3 kohm in parallel with 1.2 to 1.3 pF (S11 -0.36 to -0.42 dB against 50 ohm) |
+| IN | input | AC-coupled through C_IN, driven from 50 ohm; at 500 MHz it looks like 2.0 to 2.3 kohm in parallel with 1.2 to 1.3 pF (S11 -0.36 to -0.42 dB against 50 ohm), in the CI run of 515c4e1 with the core extracted |
 | OUT | output | follower output, about VDD - 0.6 V at DC, into the PA gate |
 
 ## Blocks
