@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac tone twotone loadbenefit stability biasloops compression startup model modelgain inputz psrr noise harmonics
+BENCHES := ac tone twotone loadbenefit stability biasloops compression startup powerdown toggle model modelgain inputz psrr noise harmonics
 # make MORE_BENCHES="name ..." adds benches to the typical run
 BENCHES += $(MORE_BENCHES)
 TYPICAL := build/typical
@@ -28,7 +28,7 @@ setup: .venv/.done
 # kept in $(TYPICAL) and the table script tells the two apart. It fails only
 # for a bench that could not run.
 TYPICAL_JOBS ?= $(shell nproc)
-LONGEST := model loadbenefit compression twotone harmonics
+LONGEST := toggle powerdown model loadbenefit compression twotone harmonics
 TYPICAL_RUNS := $(addprefix typical-,$(filter $(BENCHES),$(LONGEST)) $(filter-out $(LONGEST),$(BENCHES)))
 
 .PHONY: $(TYPICAL_RUNS)
@@ -114,7 +114,7 @@ loadbenefit-split4: setup
 .PHONY: crossings reference-sweep out2-impedance extracted-core
 
 crossings: setup extracted-core
-	$(PYTHON) scripts/crossings.py --core build/extracted/robdrv_core.spice
+	$(PYTHON) scripts/crossings.py --core build/extracted/robdrv_core.spice --jobs $(shell nproc)
 
 reference-sweep: setup
 	$(PYTHON) scripts/reference_sweep.py

@@ -5,7 +5,7 @@ robdrv small-signal gain and band
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 
 * 1 pF unless a row's at sets cload, whose .param signoff places after this one
 .param cload=1p

@@ -59,9 +59,9 @@ def opened(text, name):
         raise BenchError(f"robdrv_gmref holds {text.count(old)} of '{old}', expected one")
     text = text.replace(old, new)
     header = text.splitlines()[0]
-    if header.split() != [".subckt", "robdrv_gmref", "VDD", "VSS", "VBP", "VBPL", "VBNL"]:
+    if header.split() != [".subckt", "robdrv_gmref", "VDD", "VSS", "VBP", "VBPL", "VBNL", "ENI", "ENB"]:
         raise BenchError(f"unexpected robdrv_gmref ports: {header}")
-    text = text.replace(header, f".subckt robdrv_gmref_{name} VDD VSS VBP VBPL VBNL {DRIVEN[name]} LOOPB", 1)
+    text = text.replace(header, f".subckt robdrv_gmref_{name} VDD VSS VBP VBPL VBNL ENI ENB {DRIVEN[name]} LOOPB", 1)
     return re.sub(r"^\.ends robdrv_gmref\s*$", f".ends robdrv_gmref_{name}", text, flags=re.MULTILINE | re.IGNORECASE)
 
 
@@ -78,7 +78,7 @@ def main():
     for name in BREAKS:
         copies.append(opened(gmref, name))
         instances += [
-            f"xref{name} vdd 0 vbp{name} vbpl{name} vbnl{name} a{name} b{name} robdrv_gmref_{name}",
+            f"xref{name} vdd 0 vbp{name} vbpl{name} vbnl{name} vdd 0 a{name} b{name} robdrv_gmref_{name}",
             f"vp{name} b{name} a{name} dc 0 ac 1",
             f"ip{name} 0 b{name} dc 0 ac 0",
         ]

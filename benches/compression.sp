@@ -5,7 +5,7 @@ robdrv 1 dB compression at 500 MHz
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0 sin(0 1m 500meg)
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 
 .control

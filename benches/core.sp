@@ -4,9 +4,9 @@ vdd vdd 0 {vdd}
 
 * core as in the driver, with its own bias and output follower
 xdut vdd 0 x x out2 out2 out2 vbp vbpl vbnl robdrv_core
-xgmref vdd 0 vbp vbpl vbnl robdrv_gmref
-xfollower vdd 0 out2 out vbn robdrv_follower
-xbias vdd 0 vbn robdrv_bias
+xgmref vdd 0 vbp vbpl vbnl vdd 0 robdrv_gmref
+xfollower vdd 0 out2 out vbn vdd 0 robdrv_follower
+xbias vdd 0 vbn 0 robdrv_bias
 cload out 0 1p
 
 * stage 1 stand-in, a current into X

@@ -19,20 +19,20 @@ cload out 0 1p
 # LOAD and LF tied together away from OUT2: the load idles on its own bias
 WITH_LOAD = """
 .include {root}/cells/robdrv.sp
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 """
 
 WITHOUT_LOAD = """
 xinput vdd 0 in x x vbp robdrv_input
 xcore vdd 0 x x out2 lf lf vbp vbpl vbnl robdrv_core
-xfollower vdd 0 out2 out vbn robdrv_follower
-xbias vdd 0 vbn robdrv_bias
-xgmref vdd 0 vbp vbpl vbnl robdrv_gmref
+xfollower vdd 0 out2 out vbn vdd 0 robdrv_follower
+xbias vdd 0 vbn 0 robdrv_bias
+xgmref vdd 0 vbp vbpl vbnl vdd 0 robdrv_gmref
 """
 
 FOLLOWER = """
-xfollower vdd 0 in out vbn robdrv_follower
-xbias vdd 0 vbn robdrv_bias
+xfollower vdd 0 in out vbn vdd 0 robdrv_follower
+xbias vdd 0 vbn 0 robdrv_bias
 """
 
 AC_CONTROL = """

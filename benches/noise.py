@@ -25,7 +25,7 @@ DECK = """* robdrv output noise
 vdd vdd 0 {{vdd}}
 vsrc src 0 dc 0 ac 1
 {source} src in {resistance}
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 
 .control

@@ -6,7 +6,7 @@ robdrv supply rejection at 500 MHz
 vdd vdd 0 dc {vdd} ac 0
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 
 .control

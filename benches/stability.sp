@@ -9,11 +9,11 @@ vsm srcm 0 dc 0
 rsm srcm inm 50
 xinm vdd 0 inm xm xm vbpm robdrv_input
 xcorem vdd 0 xm pm outm2 outm2 outm2 vbpm vbplm vbnlm robdrv_core
-xrefm vdd 0 vbpm vbplm vbnlm robdrv_gmref
+xrefm vdd 0 vbpm vbplm vbnlm vdd 0 robdrv_gmref
 vpm pm xm dc 0 ac 1
 ipm 0 pm dc 0 ac 0
-xfollm vdd 0 outm2 outm vbnm robdrv_follower
-xbiasm vdd 0 vbnm robdrv_bias
+xfollm vdd 0 outm2 outm vbnm vdd 0 robdrv_follower
+xbiasm vdd 0 vbnm 0 robdrv_bias
 cloadm outm 0 1p
 
 * R_BIG loop, probe between input XF and X
@@ -23,9 +23,9 @@ xini vdd 0 ini xi pi vbpi robdrv_input
 vpi pi xi dc 0 ac 1
 ipi 0 pi dc 0 ac 0
 xcorei vdd 0 xi xi outi2 outi2 outi2 vbpi vbpli vbnli robdrv_core
-xrefi vdd 0 vbpi vbpli vbnli robdrv_gmref
-xfolli vdd 0 outi2 outi vbni robdrv_follower
-xbiasi vdd 0 vbni robdrv_bias
+xrefi vdd 0 vbpi vbpli vbnli vdd 0 robdrv_gmref
+xfolli vdd 0 outi2 outi vbni vdd 0 robdrv_follower
+xbiasi vdd 0 vbni 0 robdrv_bias
 cloadi outi 0 1p
 
 * R_FC loop, probe between core LF and OUT2
@@ -33,11 +33,11 @@ vsl srcl 0 dc 0
 rsl srcl inl 50
 xinl vdd 0 inl xl xl vbpl robdrv_input
 xcorel vdd 0 xl xl outl2 outl2 pl vbpl vbpll vbnll robdrv_core
-xrefl vdd 0 vbpl vbpll vbnll robdrv_gmref
+xrefl vdd 0 vbpl vbpll vbnll vdd 0 robdrv_gmref
 vpl pl outl2 dc 0 ac 1
 ipl 0 pl dc 0 ac 0
-xfolll vdd 0 outl2 outl vbnl robdrv_follower
-xbiasl vdd 0 vbnl robdrv_bias
+xfolll vdd 0 outl2 outl vbnl vdd 0 robdrv_follower
+xbiasl vdd 0 vbnl 0 robdrv_bias
 cloadl outl 0 1p
 
 .control

@@ -6,7 +6,7 @@ robdrv start-up from a supply ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
 vsrc src 0 dc 0
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 
 .control

@@ -6,7 +6,7 @@ robdrv 500 MHz tone gain and supply power
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0 sin(0 17m 500meg)
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 
 .control

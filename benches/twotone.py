@@ -15,7 +15,7 @@ CIRCUIT = """
 vdd vdd 0 {{vdd}}
 {sources}
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 """
 

@@ -59,12 +59,19 @@ Pins
        that the mixer must meet.
    * - OUT
      - output
-     - follower output, about VDD - 0.6 V at DC, to the PA gate
+     - follower output, about VDD - 0.6 V at DC, to the PA gate. Held at VSS
+       with EN low.
+   * - EN
+     - input
+     - enable, 1.2 V CMOS, high = on. It drives one inverter's gates (a
+       1 um NMOS and a 2 um PMOS). Tie it to VDD if you never turn the
+       driver off.
 
-The top level is the subcircuit ``robdrv`` (VDD VSS IN OUT) in
+The top level is the subcircuit ``robdrv`` (VDD VSS IN OUT EN) in
 ``cells/robdrv.sp``. It instances the input stage, the core, the follower, the
-follower's bias and the g_m reference, and you must include all six block
-files with it. No external bias or reference is needed.
+follower's bias, the g_m reference and the enable buffer, and you must
+include all seven block files with it. No external bias or reference is
+needed.
 
 Operating conditions
 --------------------
@@ -85,7 +92,7 @@ Operating conditions
      - 1 pF (the PA gate)
 
 The figures in this datasheet were simulated in ngspice with the kit's models
-at the four corners below, unless a row says otherwise. Gain is the output
+at the five corners below, unless a row says otherwise. Gain is the output
 voltage over the voltage at the IN pin.
 
 .. list-table::
@@ -119,6 +126,12 @@ voltage over the voltage at the IN pin.
      - fast
      - 1.32
      - -40
+     - low
+     - low
+   * - ff_hot
+     - fast
+     - 1.08
+     - 105
      - low
      - low
 

@@ -249,8 +249,14 @@ Crossings
 ---------
 
 The shortest benches of every block (ac for the signal path, stability for
-the three loops, startup for the reference and the bias) were run once at the
-four crossings, on the extracted core. Every figure is met.
+the three loops, startup for the reference and the bias, biasloops for the
+load's bias loops and powerdown, the shortest of the mode benches) were run
+once at the four crossings, on the extracted core, and powerdown also at ff,
+105 C with 1.32 V, where the power-down current is held to 10 uA as at the
+leakage corner. Every figure is met. The slowest wake is 2.33 us at ss,
+-40 C, 1.08 V with high resistors, and the power-down current at ff, 105 C
+reads 5.48 uA at 1.08 V and 6.21 uA at 1.32 V. ``make crossings`` runs them
+side by side, one ngspice thread each.
 
 .. include:: crossings.rst
 
@@ -373,6 +379,131 @@ f_nl. With the replica load the same target found a3 raised from -69.1 to
 
    IMD3 against output level per tone at tt (``make sweetspot``, model lines
    and transistor dots, core extracted).
+
+Power-down mode
+---------------
+
+EN (high = on) reaches the blocks through robdrv_enable, two inverters that
+give ENB and a buffered EN (ENI), so the pin sees one inverter's gates. With
+EN low every bias path is open or held at its off rail:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - block
+     - with EN low
+   * - robdrv_gmref
+     - VPG and VBP pulled to VDD and VN to VSS, so the beta multiplier sits in
+       its zero state and restarts through its start-up at every wake. The
+       start-up pull-down has a series NMOS in its source, off. M1, M2 (under
+       R_S) and M5 have NMOS switches in their sources, off, which stack the
+       two large mirror outputs. The VBNL divider is cut from VDD by a PMOS
+       and the VBPL follower's resistor from VSS by an NMOS, and VBNL is held
+       at VSS and VBPL at VDD.
+   * - robdrv_bias
+     - R_REF fed through a PMOS switch, off, and VBN held at VSS.
+   * - robdrv_follower
+     - R_G's upper end on ENI, so the follower gate falls to VSS with
+       R_G C_C2, and a 2 um NMOS holds OUT at VSS.
+
+Every switch sits in a bias path. Each that carries a bias current is sized
+so that its on-resistance moves no figure, and where a drop remains, the
+neighbouring resistor gives it up:
+
+- the R_REF switch is 200 um (about 10 ohm, 1.7 to 2.2 mV at every corner),
+  and R_REF is 10 ohm shorter, so the sink current stays within 0.1% of its
+  value with R_REF straight to VDD (operating points of the bias block at the
+  five corners, a scratch run that was not kept);
+- the enable buffer's PMOS is 40 um, because R_G's upper end is an AC ground
+  for the C_C2 corner, and R_G gives up its 50 ohm;
+- the source switches under M1 and R_S are 10 um each and ten copies sit
+  under M5, which carries 9.6 times M1's current at its higher V_DS, so each
+  drops the same 0.5 mV and VN, the loop and every mirror ratio are kept;
+- the VBNL divider's switch is 10 um (0.13% of its leg) and the VBPL
+  follower's 5 um (0.1% of R_SF).
+
+At tt, the ac bench with EN tied to VDD then read 8.3537 uA of reference
+current against 8.3539 before the mode, 83.127 uA per unit against 83.114,
+4.0929 mA of follower current against 4.0928, 16.697 dB of gain against
+16.696, 1.6518 and 1590.8 MHz band edges against 1.6518 and 1591.0 MHz, and
+A2 4.3643 against 4.3637 (``signoff sim signoff/robdrv.toml ac --corner tt
+--samples 0`` on the working tree and on the revision before the mode, the
+core extracted).
+
+Every row at tt was compared before and after the mode, from ``make
+typical`` on revision 852164c (before the mode) and on the working tree
+with the mode (the core extracted, not kept). Every figure moved by 0.06% or
+less, or by its last printed digit, except the start-up time, which fell
+from 1.3311 to 1.3250 us (0.46%), because EN now ramps with VDD through the
+enable buffer. The largest moves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before
+     - with the mode
+   * - gain (dB)
+     - 16.696
+     - 16.697
+   * - upper -3 dB edge (MHz)
+     - 1591.0
+     - 1590.8
+   * - upper -3 dB edge into 2 pF (MHz)
+     - 1404.2
+     - 1403.9
+   * - IMD3 (dBc)
+     - -53.646
+     - -53.642
+   * - HD2 (dBc)
+     - -44.747
+     - -44.731
+   * - VBNL loop phase margin (deg)
+     - 112.87
+     - 112.81
+   * - start-up (us)
+     - 1.3311
+     - 1.3250
+   * - supply power (mW)
+     - 12.435
+     - 12.436
+
+The other corners are compared against the results of the CI run before the
+mode in the datasheet's tables, both from CI runs.
+
+The wake and its terms
+~~~~~~~~~~~~~~~~~~~~~~
+
+The powerdown bench ramps the supply in 1 us with EN low, raises EN at
+2.5 us and lowers it at 6 us, with a 17 mV tone at 500 MHz from the 50 ohm
+source throughout. The wake ends where one-period running means of the supply
+current and of OUT stay within 2% and 10 mV of their final values and a
+sliding DFT of the tone at OUT stays within 1% (robdrv/wake.py, with its
+tests). The bench prints the wake's terms apart: the reference's restart
+(within 2%), VBP's settling (within 2 mV) and the supply's settling. In the
+first full run of the bench at the five corners on the working tree, not
+kept, they read 0.15 to 0.26 us, 0.76 to 1.25 us and 0.79 to 1.29 us, and
+the wake itself 1.38 to 2.21 us (ss_hot), set at every corner by OUT's mean,
+which follows the follower's gate through R_G C_C2. R_b1 C_IN,p is 0.198 us
+at ss_hot, inside the 0.2 us that the wake budget allows it. The toggle
+bench turns EN off for 1 us and on for 3.5 us three times under the tone,
+and prints every wake, every shutdown and the reference after each wake over
+its value before the first toggle.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+The powerdown bench takes the supply current with EN low as a mean over the
+0.3 us before the wake and over the last 0.3 us of the run, 1 us after the
+shutdown, and the row holds the larger. Both windows still carry a small
+charging current of the 30 pF of C_IN and the bias capacitors, so they read
+above the operating point with EN low (0.26 uA at ss_hot, 5.36 uA at ff_hot,
+0.05 uA at tt, operating points of the schematic that were not kept). The
+bench prints each block's leakage before the wake. At ff, 1.08 V, 105 C the
+follower's 200 um MSF (2.7 uA), the R_REF switch (1.05 uA), the 28 input
+units (0.5 uA) and the core's units are most of it, and the row there is
+pd_current_hot, at most 10 uA.
 
 Planted circuit faults
 ----------------------
@@ -581,8 +712,65 @@ the last digit, so the second was not rerun.
 
 .. include:: loadbenefit/split.rst
 
+VBP's power-down pull-up left out
+   The reference loses the PMOS that holds VBP at VDD with EN low. Planted
+   once in a copy (the powerdown bench at tt and ff_hot, and at both with
+   1.08 V and -40 C, an earlier cut of the mode whose pull-up was 2 um), it
+   read 257 and 388 uA with EN low against 1 and 10 uA, a shutdown that never
+   reached 10 uA in the 1.3 us window, and wakes of 1.2 to 1.5 us that still
+   met their row. With nothing holding VBP, the unit PMOS devices stay on and
+   the units draw a quarter of a milliamp, which did not decay over the run.
+   The fault aims at pd_current_hot, which it fails by a factor of 39 on one
+   run at ff_hot, the cheapest of the rows that it fails.
+
 Failures while building
 -----------------------
+
+EN that never rose
+   The first powerdown deck wrote EN's edges as 3 us then 3.1 ns, so the
+   source's time went backwards and EN stayed low for the whole 9 us run. The
+   run still gave the power-down current (0.24 to 0.55 uA at tt, falling
+   slowly as the bias capacitors charged), and the settling code, given that
+   waveform, read a 3.5 us "wake" on the slowly falling leakage. The
+   edges are now written as absolute times (2.5 and 2.501 us), and the post
+   script counts EN's edges at half the supply and fails when they are not
+   the ones that the deck sets.
+
+R_REF's switch moved the sink 1%
+   The first R_REF switch was 40 um, which drops 9 to 11 mV at the reference
+   current (about 51 ohm at tt), and the follower's current fell from 4.0928
+   to 4.0532 mA at tt. A 200 um switch drops 1.7 to 2.2 mV at every corner,
+   so R_REF gives up its 10 ohm and the reference stays within 0.1% of its
+   value without the switch (operating points of the bias block, not kept).
+
+The enable buffer moved the low band edge
+   R_G's upper end first sat on a 2 um PMOS, about 1 kohm, in series with
+   51 kohm for the C_C2 corner, and the lower band edge moved from 1.6518 to
+   1.6377 MHz at tt. The buffer's PMOS is now 40 um and R_G gives up the
+   50 ohm that remains. A 20 um PMOS alone read 1.6503 MHz.
+
+Power-down current over its row at ss_hot and ff_hot
+   The first full run of the powerdown bench read 1.73 uA at ss_hot against
+   1 uA and 10.14 uA at ff_hot against 10. The 1:8 mirror outputs M2 and M5,
+   128 um by 2 um and off at full supply, leaked 0.39 and 0.44 uA at ss_hot
+   and 1.79 and 2.96 uA at ff_hot (operating points with EN low), and VBP's
+   2 um pull-up left VBP 10 mV under VDD 0.6 us after EN fell, so the units
+   stayed slightly on. Source switches now stack M2 and M5, and the pull-up is
+   10 um. The same operating points read 0.26 and 5.39 uA in all.
+
+Drain switches moved the reference 1.1%
+   The first stack put an NMOS switch in the drains of M2 and M5. Their
+   sources sit near mid-rail, so at 1.08 V the switches were weak, and the
+   reference current fell from 8.3539 to 8.2611 uA at tt. The switches moved
+   to the sources, where a matched switch under M1 and under R_S cancels
+   their drop in the loop.
+
+Eight switches under M5
+   With eight copies of M1's source switch under M5, following the 1:8
+   ratio, the unit current fell 0.19% at tt (82.956 against 83.114 uA). M5
+   carries 9.6 times M1's current, because its V_DS is higher, so its switch
+   dropped 0.1 mV more. Ten copies read 83.127 uA.
+
 
 Input resistance under its first row
    The input impedance rows were first drafted on the replica-load driver,

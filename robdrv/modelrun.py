@@ -21,15 +21,15 @@ TARGETS = (0.02, 0.065, 0.11, 0.155, 0.2)
 DRIVERS = {
     "load": (
         ".include {root}/cells/robdrv.sp\n"
-        "xdut vdd 0 in out robdrv\n",
+        "xdut vdd 0 in out vdd robdrv\n",
         "xdut.xgmref",
     ),
     "noload": (
         "xinput vdd 0 in x x vbp robdrv_input\n"
         "xcore vdd 0 x x out2 lf lf vbp vbpl vbnl robdrv_core\n"
-        "xfollower vdd 0 out2 out vbn robdrv_follower\n"
-        "xbias vdd 0 vbn robdrv_bias\n"
-        "xgmref vdd 0 vbp vbpl vbnl robdrv_gmref\n",
+        "xfollower vdd 0 out2 out vbn vdd 0 robdrv_follower\n"
+        "xbias vdd 0 vbn 0 robdrv_bias\n"
+        "xgmref vdd 0 vbp vbpl vbnl vdd 0 robdrv_gmref\n",
         "xgmref",
     ),
 }

@@ -2,6 +2,7 @@
 """Shortest benches at the corner crossings."""
 
 import argparse
+import concurrent.futures
 import datetime
 import os
 import subprocess
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from robdrv import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
-CELLS = ["robdrv_unit", "robdrv_input", "robdrv_core", "robdrv_follower", "robdrv_bias", "robdrv_gmref"]
+CELLS = ["robdrv_unit", "robdrv_input", "robdrv_core", "robdrv_follower", "robdrv_bias", "robdrv_gmref", "robdrv_enable"]
 
 # Each crossing takes the process, supply and temperature of one end of the
 # ranges and the passives of another, which no locked corner does.
@@ -36,7 +37,19 @@ BENCHES = {
                                                 "pm_load_deg": (45, None)}),
     "startup": ("benches/startup_post.py", {"settle_us": (None, 5)}),
     "biasloops": ("benches/biasloops.py", {"pm_vbpl_deg": (45, None), "pm_vbnl_deg": (45, None)}),
+    "powerdown": ("benches/powerdown_post.py", {"pd_current_ua": (None, 1), "out_pd_mv": (None, 50),
+                                                "wake_us": (None, 3), "shutdown_us": (None, 1)}),
 }
+
+# The power-down bench also runs at ff and 105 C with both supplies, the
+# leakage corner, where the power-down current is held to 10 uA.
+LEAKAGE = {
+    "ff_hot_low_supply": dict(process="ff", vdd=1.08, temp=105, res="bcs", cap="bcs",
+                              about="ff, 105 C, 1.08 V"),
+    "ff_hot_high_supply": dict(process="ff", vdd=1.32, temp=105, res="bcs", cap="bcs",
+                               about="ff, 105 C, 1.32 V"),
+}
+LEAKAGE_LIMITS = {"pd_current_ua": (None, 10)}
 
 # benches that are scripts of their own, run with a header and a netlist like signoff's
 COMMANDS = {"biasloops"}
@@ -132,27 +145,45 @@ def main():
     parser.add_argument("--out", default="doc/crossings.rst")
     parser.add_argument("--workdir", default="build/crossings")
     parser.add_argument("--core", help="extracted core netlist to use in place of the schematic")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="runs side by side")
     args = parser.parse_args()
     core = Path(args.core).resolve() if args.core else None
     if core and not core.is_file():
         raise SystemExit(f"crossings: no core netlist {core}")
 
-    # run every bench at every crossing
+    # list every bench at every crossing, and the power-down bench at the leakage corner
+    runs = [(name, corner, bench, limits) for name, corner in CROSSINGS.items()
+            for bench, (_, limits) in BENCHES.items()]
+    for name, corner in LEAKAGE.items():
+        if name not in CROSSINGS:
+            runs.append((name, corner, "powerdown", BENCHES["powerdown"][1]))
+    runs = [(name, corner, bench, dict(limits, **LEAKAGE_LIMITS) if name in LEAKAGE and bench == "powerdown"
+             else limits) for name, corner, bench, limits in runs]
+
+    # run them side by side, one ngspice thread each
+    def run(task):
+        name, corner, bench, _ = task
+        print(f"crossings: {bench} at {corner['about']} started", flush=True)
+        values = run_bench(Path(args.workdir) / name / bench, bench, corner, core)
+        print(f"crossings: {bench} at {corner['about']} finished", flush=True)
+        return values
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(run, runs))
+
+    # judge the figures
     rows = []
     failed = 0
-    for name, corner in CROSSINGS.items():
-        for bench, (_, limits) in BENCHES.items():
-            print(f"crossings: {bench} at {corner['about']}", flush=True)
-            values = run_bench(Path(args.workdir) / name / bench, bench, corner, core)
-            for figure, (low, high) in limits.items():
-                if figure not in values:
-                    raise SystemExit(f"crossings: {bench} printed no {figure} at {name}")
-                state = verdict(values[figure], low, high)
-                failed += state != "met"
-                limit = f"at least {low}" if low is not None else f"at most {high}"
-                rows.append([corner["about"], bench, figure, f"{values[figure]:.4g}", limit, state])
-            if "iref_ua" in values:
-                rows.append([corner["about"], bench, "iref_ua", f"{values['iref_ua']:.4g}", "", "printed"])
+    for (name, corner, bench, limits), values in zip(runs, results):
+        for figure, (low, high) in limits.items():
+            if figure not in values:
+                raise SystemExit(f"crossings: {bench} printed no {figure} at {name}")
+            state = verdict(values[figure], low, high)
+            failed += state != "met"
+            limit = f"at least {low}" if low is not None else f"at most {high}"
+            rows.append([corner["about"], bench, figure, f"{values[figure]:.4g}", limit, state])
+        if "iref_ua" in values:
+            rows.append([corner["about"], bench, "iref_ua", f"{values['iref_ua']:.4g}", "", "printed"])
 
     # write the table
     source = f"the extracted core ({core.name})" if core else "the schematic"

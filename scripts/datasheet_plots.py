@@ -38,7 +38,7 @@ DECK = """* robdrv datasheet gain curve
 vdd vdd 0 {{vdd}}
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 
 .control

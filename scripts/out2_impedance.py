@@ -27,10 +27,10 @@ vsrc src 0 dc 0
 rsrc src in 50
 xinput vdd 0 in x x vbp robdrv_input
 xcore vdd 0 x x out2 out2 out2 vbp vbpl vbnl robdrv_core
-xref vdd 0 vbp vbpl vbnl robdrv_gmref
+xref vdd 0 vbp vbpl vbnl vdd 0 robdrv_gmref
 icore 0 out2 dc 0 ac 1
-xfollower vdd 0 fin fout vbn robdrv_follower
-xbias vdd 0 vbn robdrv_bias
+xfollower vdd 0 fin fout vbn vdd 0 robdrv_follower
+xbias vdd 0 vbn 0 robdrv_bias
 cload fout 0 1p
 ifollower 0 fin dc 0 ac 1
 lchoke fin out2 1

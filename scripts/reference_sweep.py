@@ -27,11 +27,12 @@ OPERATING = """* reference at the operating point
 .include {cells}/robdrv_follower.sp
 .include {cells}/robdrv_bias.sp
 .include {cells}/robdrv_gmref.sp
+.include {cells}/robdrv_enable.sp
 .include {cells}/robdrv.sp
 vdd vdd 0 {{vdd}}
 vsrc src 0 dc 0
 rsrc src in 50
-xdut vdd 0 in out robdrv
+xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 .control
 op
@@ -56,7 +57,7 @@ TRIP = """* reference start-up trip point
 .include {cells}/robdrv_gmref.sp
 vdd vdd 0 {{vdd}}
 vgate gate 0 {{vdd}}
-xref vdd 0 vbp vbpl vbnl robdrv_gmref
+xref vdd 0 vbp vbpl vbnl vdd 0 robdrv_gmref
 vhold xref.vpg gate 0
 .control
 set wr_singlescale

@@ -87,7 +87,8 @@ The driver's configuration plants two circuit faults in copies of the project, a
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
 | IN | input | AC-coupled through C_IN, driven from 50 ohm; at 500 MHz it looks like 2.0 to 2.3 kohm in parallel with 1.2 to 1.3 pF (S11 -0.36 to -0.42 dB against 50 ohm), in the CI run of 515c4e1 with the core extracted |
-| OUT | output | follower output, about VDD - 0.6 V at DC, into the PA gate |
+| OUT | output | follower output, about VDD - 0.6 V at DC, into the PA gate; held at VSS with EN low |
+| EN | input | enable, 1.2 V CMOS, high = on; one inverter's gates. With EN low every bias is off and the supply current is under 1 uA (10 uA at ff, 1.08 V, 105 C) |
 
 ## Blocks
 
@@ -95,11 +96,12 @@ The driver's configuration plants two circuit faults in copies of the project, a
 |---|---|---|
 | robdrv_input | `cells/robdrv_input.sp` | C_IN (30 pF) split between the NMOS and PMOS gates, 28 units, R_BIG, R_b1 |
 | robdrv_core | `cells/robdrv_core.sp` | 30 units, R_F2, one active-load unit with R_FC and its two gate couplings, the C_c and R_b of every unit |
-| robdrv_follower | `cells/robdrv_follower.sp` | C_C2, R_G, follower MSF, sink |
-| robdrv_bias | `cells/robdrv_bias.sp` | R_REF, diode NMOS, VBN decoupling |
-| robdrv_gmref | `cells/robdrv_gmref.sp` | beta multiplier with rppd R_S, static start-up, VBP diode, the load's level-shifted VBPL and VBNL diodes and their decoupling |
+| robdrv_follower | `cells/robdrv_follower.sp` | C_C2, R_G fed from the buffered EN, follower MSF, sink, OUT's power-down pull-down |
+| robdrv_bias | `cells/robdrv_bias.sp` | R_REF with its power-down switch, diode NMOS, VBN decoupling and pull-down |
+| robdrv_gmref | `cells/robdrv_gmref.sp` | beta multiplier with rppd R_S, static start-up, VBP diode, the load's level-shifted VBPL and VBNL diodes and their decoupling, and the power-down switches, pull-ups and pull-downs of every branch |
+| robdrv_enable | `cells/robdrv_enable.sp` | two inverters that give ENB and the buffered EN from the EN pin |
 | robdrv_unit | `cells/robdrv_unit.sp` | the unit inverter, NMOS 5 um and PMOS 11 um at L = 0.2 um |
-| robdrv | `cells/robdrv.sp` | top level, closes the three loops |
+| robdrv | `cells/robdrv.sp` | top level (VDD VSS IN OUT EN), closes the three loops |
 
 The core is drawn by `layout/robdrv_core.py` with the kit's PCells (138.0 by 120.8 um, picture in `doc/robdrv_core.png`). It is clean in DRC and LVS, and every driver bench simulates its capacitance-only extraction. The other blocks are schematics with estimated wire loads.
 
@@ -122,7 +124,7 @@ Records that are not part of CI are make targets, and each writes its table unde
 
 | target | record |
 |---|---|
-| `make crossings` | shortest benches at the four crossings, on the extracted core (`doc/crossings.rst`) |
+| `make crossings` | shortest benches at the four crossings, and the powerdown bench at them and at ff, 105 C with 1.08 and 1.32 V, on the extracted core (`doc/crossings.rst`) |
 | `make reference-sweep` | the g_m reference and its start-up trip point over the corners and crossings (`doc/reference.rst`) |
 | `make out2-impedance` | the core's output and the follower's input impedance at OUT2 (`doc/out2_impedance.rst`) |
 | `make loadbenefit-attempt1`, `-attempt2`, `-attempt3`, `-attempt4` | the four load_benefit attempts (`doc/loadbenefit/`) |
@@ -156,6 +158,8 @@ A whole CI run (`bash .ci/run` on a clean clone of revision 515c4e1 with an empt
 | psrr | deck | gain from VDD to OUT at 500 MHz with the source AC-grounded, as a rejection (positive when OUT moves less than VDD) and referred to the input |
 | noise | command | output noise density and noise figure at 500 MHz from `.noise` on the sparse solver, the source's noise against 4kTR times the gain squared, the kit resistors' share |
 | harmonics | command | HD2 and HD3 of a 500 MHz tone at 200 mV peak on OUT, the level set within 1% in one ngspice session |
+| powerdown | deck with post | a 1 us supply ramp with EN low, then EN high at 2.5 us and low at 6 us under a 500 MHz tone: the supply current and OUT with EN low, the wake with its terms (the reference's restart, VBP's settling, the supply's settling, OUT and the tone), the shutdown, and each block's leakage |
+| toggle | deck with post | EN off for 1 us and on for 3.5 us three times under a 500 MHz tone: every wake and shutdown, and the reference after each wake over its value before the first |
 | core | deck (`signoff/robdrv_core.toml`) | stage 2 gain on the extracted core, biased by the reference |
 
 Every bench that starts from the DC point prints the reference current and fails below 4.3 uA, 80% of its lowest design value (5.37 uA at ss, -40 C, 1.08 V with high resistors, `doc/reference.rst`). This catches a DC point in the reference's zero-current state. The two-tone benches set each output tone to 100 mV within 1% inside one ngspice session. They start from the level that the AC gain predicts, correct it once, and change the sources with `alter` so that a mismatch sample keeps its devices. The measurement code is the Python package in `robdrv/`, tested by `pytest` with inputs in `tests/cases/`.
