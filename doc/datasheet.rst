@@ -20,7 +20,7 @@ Every unit is current-defined. Its NMOS gate is self-biased through R_BIG,
 R_F2 or R_FC, and its PMOS gate is AC-coupled from the NMOS gate and biased
 from VBP, a diode PMOS fed from a constant-g_m reference. The second stage's
 x = N2 g_u R_F2 is then a unit count times a ratio of rppd resistors, and the
-driver's gain stays within 2.5 dB over the four corners without trim.
+driver's gain stays within 2.5 dB over the five corners without trim.
 
 ::
 
@@ -53,7 +53,7 @@ Pins
      - input
      - AC-coupled on chip through C_IN (30.3 pF in all), driven from 50 ohm.
        At 500 MHz the mixer sees 2.0 to 2.3 kohm in parallel with 1.21 to
-       1.32 pF over the four corners (S11 -0.36 to -0.42 dB against 50 ohm,
+       1.32 pF over the five corners (S11 -0.36 to -0.42 dB against 50 ohm,
        from the run named under Performance, core extracted):
        a high impedance, not a match. The pin sits at no DC level of its own
        that the mixer must meet.
@@ -177,10 +177,11 @@ ngspice's .noise with the corner's temperature on every device of the driver.
 The bench checks itself: the source's own noise at OUT over 4kTR times the
 squared gain reads 1.000 within 2 ppm at every corner.
 
-*Distortion.* HD2 is -38.7 to -45.4 dBc and HD3 -41.2 to -51.8 dBc at 200 mV
-peak on OUT. HD2 is the weaker figure at both slow corners, and a second
-harmonic of a carrier below 500 MHz lands in the band, so HD2 is the figure
-to watch.
+*Distortion.* HD2 is -38.7 to -45.4 dBc and HD3 -36.3 to -51.8 dBc at 200 mV
+peak on OUT. HD3 is weakest at ff_hot (-36.3 dBc), where the unit current
+peaks at the low supply. HD2 is the weaker figure at both slow corners, and a
+second harmonic of a carrier below 500 MHz lands in the band, so HD2 is the
+figure to watch there.
 
 *Supply.* The gain from VDD to OUT at 500 MHz is 6.6 to 9.1 dB, so OUT moves
 more than VDD does (PSRR -6.6 to -9.1 dB). Referred to the input it is 8.0 to
@@ -194,20 +195,80 @@ driver of A Wideband Multi-Stage Inverter-Based Driver Amplifier for
 IEEE 802.22 WRAN Transmitters (Qi, Un, Yu, Mak and Martins, section 4),
 which gives 17.6 dB and a -3 dB band of 5.6 MHz to 2.17 GHz into 3 pF at
 14.6 mW and 1.2 V, simulated in another CMOS process. At tt into 3 pF robdrv
-gives 16.50 dB and 1.23 GHz at 12.43 mW. The upper edge is lower, because the
+gives 16.50 dB and 1.23 GHz at 12.44 mW. The upper edge is lower, because the
 density load and the longer R_F2 trade bandwidth for linearity and for gain
 over the corners; the 1 GHz band edge still holds into 3 pF at every corner,
-by 7 MHz at ss_hot.
+by 6 MHz at ss_hot.
 
 .. figure:: datasheet_gain.png
-   :alt: small-signal gain against frequency at the four corners
+   :alt: small-signal gain against frequency at four corners
 
-   Small-signal gain from 1 MHz to 10 GHz at the four corners, with the
-   40 MHz to 1 GHz band shaded and the 12 dB limit dashed. It was made
-   outside CI by ``make datasheet`` with the core's capacitance-only
-   extraction and every other block as its schematic. The 500 MHz gain and the
-   band edges that this run printed equal those of the table above to the
-   digits shown.
+   Small-signal gain from 1 MHz to 10 GHz at tt, ss_cold, ss_hot and
+   ff_cold, with the 40 MHz to 1 GHz band shaded and the 12 dB limit dashed.
+   It was made outside CI by ``make datasheet`` on revision 515c4e1, before
+   the power-down mode and the fifth corner, with the core's
+   capacitance-only extraction and every other block as its schematic. Its
+   500 MHz gains and band edges lie within 0.01 dB and 1 MHz of the table
+   above at those corners. ff_hot is not drawn.
+
+Power-down mode
+---------------
+
+EN turns the driver on and off. It is a 1.2 V CMOS input, high = on, and it
+drives one inverter (robdrv_enable), whose outputs switch every bias of the
+driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - EN
+     - the driver
+   * - high
+     - on. Every figure of this datasheet is taken with EN at VDD.
+   * - low
+     - off. The reference sits in its zero-current state, VBP, VBPL and VBN
+       are held at the rails that turn their devices off, every resistive
+       bias path is open, and OUT is held at VSS by a 2 um NMOS, so a PA gate
+       coupled to OUT is off. The supply current is under 1 uA at tt,
+       ss_cold, ss_hot and ff_cold and under 10 uA at ff, 105 C, the leakage
+       corner.
+
+The mode rows of the results table under Performance give, at every corner:
+
+- the supply current with EN low (pd_current, pd_current_hot), the mean over
+  0.3 us before the wake and over 0.3 us 1 us after the shutdown, the larger,
+  with a 500 MHz tone on IN;
+- OUT with EN low (out_pd), the largest magnitude in those windows, 1 pF on
+  OUT;
+- the wake (wake), from EN's rising edge, after the supply ramped in 1 us with
+  EN low, until one-period running means of the supply current and of OUT stay
+  within 2% and 10 mV of their final values and the 500 MHz tone at OUT within
+  1% of its final amplitude; wake_cold is the same with the supply at 1.08 V
+  and -40 C at each corner's process;
+- the shutdown (shutdown), from EN's falling edge until the running mean of
+  the supply current stays under 10 uA;
+- the slowest of three wakes and shutdowns with EN toggled off for 1 us and on
+  for 3.5 us under the tone (wake_toggle, shutdown_toggle), and the reference
+  current after each of those wakes over its value before the first
+  (restart).
+
+The table after it splits the wake into its terms and the power-down current
+into the blocks' leakage. The wake is set at every corner by OUT's mean,
+which follows the follower's gate through R_G C_C2 (51 kohm and 3 pF). The
+reference restarts from its zero state in about 0.2 us at every wake, and the
+units reach their current as VBP settles.
+
+You can hold EN low while the supply ramps and raise it later, raise it with
+the supply, or toggle it while the transmitter's signal runs at IN: each case
+is a bench of the run named under Performance. While VDD ramps with EN low, OUT
+rises by up to about 0.1 V for a few hundred ns before the enable buffer has
+the supply to hold it (out_ramp_mv of the powerdown bench).
+
+At ff, 105 C the off devices leak: with EN low the follower's 200 um MSF, the
+200 um switch that feeds R_REF, the units and the reference's switches
+together draw about 5.5 uA at 1.08 V and 6.2 uA at 1.32 V (design notes,
+section Crossings, from ``make crossings`` outside CI, core extracted).
 
 Active load
 -----------
@@ -225,14 +286,15 @@ third-order current opposes the second stage's, by 167 to 178 degrees at the
 four slow points (design notes, Active load at its own current density), so
 the load now cancels where the earlier replica of stage 2's unit added. In
 the run named under Performance, with the core extracted, the
-improvement is 7.07 dB at 1.32 V and -40 C, 0.21 dB at 1.08 V and -40 C, and
+improvement is 7.06 dB at 1.32 V and -40 C, 0.20 dB at 1.08 V and -40 C, and
 -1.16 and -0.54 dB at the two 105 C points, so the row is not met and stands
 on the pending list. IMD3 with the load is better than the earlier product's
-at all four points (-52.59, -66.38, -44.30 and -52.24 dBc against -45.44,
+at all four points (-52.57, -66.37, -44.29 and -52.24 dBc against -45.44,
 -50.62, -42.39 and -49.30 dBc, the earlier product's from the CI run of
 revision 93ea597, core extracted), and every IMD3 figure under Performance is
 taken with the load in place, meeting the specification's -36 dBc by
-10.0 dB or more at every corner.
+6.1 dB or more at every corner (ff_hot, the linearity corner, is the worst at
+-42.14 dBc).
 
 Four attempts at the row are recorded in the design notes (section Attempts at
 load_benefit): the unit counts and R_F2 with tracking bias, the load driven
@@ -321,15 +383,15 @@ R_F2, R_FC, the load's two gate couplings and the PMOS coupling and bias of
 every unit) is drawn with the kit's PCells and measures 138.0 by 120.8 um
 (16668 um^2). It is clean in DRC and LVS in the run named under Performance
 (``signoff run signoff/robdrv_core.toml``), and every driver figure above
-simulates its capacitance-only extraction. The input stage, follower, bias and
-g_m reference are not drawn yet and are simulated as schematics with
-estimated wire loads.
+simulates its capacitance-only extraction. The input stage, follower, bias,
+g_m reference and enable buffer are not drawn yet and are simulated as
+schematics with estimated wire loads.
 
 The core's VDD and VSS rails are 4 um of Metal1 under 4 um of Metal2, fed
 from the labelled end. Metal1 alone carries 4 mA at the kit's 1 mA/um. The
-core draws about 3.5 mA at ff_cold, the 30 units at 89 uA and the load's
-0.83 mA from the ac bench of the same run, so you can feed the rails on
-either metal.
+core draws up to about 4.1 mA, at ff_hot (the 30 units at 114 uA and the
+load's 0.66 mA, from the ac bench of the same run), which is just over what
+Metal1 alone carries, so feed the rails on both metals.
 
 .. figure:: robdrv_core.png
    :alt: layout of the robdrv core

@@ -469,8 +469,19 @@ enable buffer. The largest moves:
      - 12.435
      - 12.436
 
-The other corners are compared against the results of the CI run before the
-mode in the datasheet's tables, both from CI runs.
+At the other corners the CI run of revision 7c52630 (with the mode) was
+compared with the README's table of the CI run of revision 515c4e1 (before
+it), at the digits that table prints, and at ff_hot with a ``signoff sim``
+of every bench on revision 852164c (before the mode, the core extracted, not
+kept). Every figure is the same or within 0.3% (the VBNL loop's margin at
+ff_cold, 151.5 to 151.1 degrees; at ff_hot 0.13% or less), except the
+start-up time, which fell from 1.30 to 0.97 us at ss_hot, 0.46% at tt and
+0.39% at ff_hot (1.0134 to 1.0095 us). At ss_hot OUT's slow
+undershoot after the supply ramp bottoms at 11.0 mV before the mode and at
+9.6 mV with it, against the row's 10 mV band, so it is inside the band
+0.33 us earlier. The waveforms differ by about 1.4 mV there (the startup
+bench at ss_hot on both revisions), because R_G's upper end now rises with
+the buffered EN.
 
 The wake and its terms
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -517,8 +528,9 @@ R_F2 as rsil
    schematic and in its layout script, so the extracted core carries it too.
    Salicided poly has about 7 ohm a square against about 260 for rppd, the
    R_F2 loop loses nearly all of its gain, and the driver's gain collapses.
-   The fault aims at model_gain, which reads -10.47 to -6.96 dB against at
-   least 12 in the faults check of the run named in the datasheet. (With the
+   The fault aims at model_gain, which reads -10.54 to -6.96 dB against at
+   least 12 at the five corners in the faults check of the run named in the
+   datasheet. (With the
    replica load and R_F2 at 8.5 um it read -5.16 to -3.02 dB.)
 
 Follower sink at a quarter of its ratio
@@ -721,7 +733,9 @@ VBP's power-down pull-up left out
    met their row. With nothing holding VBP, the unit PMOS devices stay on and
    the units draw a quarter of a milliamp, which did not decay over the run.
    The fault aims at pd_current_hot, which it fails by a factor of 39 on one
-   run at ff_hot, the cheapest of the rows that it fails.
+   run at ff_hot, the cheapest of the rows that it fails. On the finished
+   mode, with its source switches and 10 um pull-up, the faults check of the
+   CI run of revision 7c52630 reads 274 uA against 10 there.
 
 Failures while building
 -----------------------

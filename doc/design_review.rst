@@ -353,7 +353,7 @@ drawn.
        falling, the latest of three terms, a shutdown that never settles,
        non-uniform time, garbled and missing input); the wake, wake_cold and
        wake_toggle rows of the powerdown and toggle benches at every corner;
-       the powerdown bench at the crossings (doc/crossings.rst).
+       the powerdown bench at the crossings (design notes, section Crossings).
    * - DR20
      - At ss_hot the reference's restart, VBP's slew and the stage-1 PMOS
        gate's R_b1 C_IN,p tail add to 1.8 to 2.2 us against a 2 us limit.
@@ -408,4 +408,4 @@ differential variant, which are not built yet and stand on the pending list.
        every corner lies within 10 uA of the final power-down current.
      - The pd_current, pd_current_hot and shutdown rows with each block's
        leakage printed; the powerdown bench at ff, 105 C with 1.08 and 1.32 V
-       (doc/crossings.rst).
+       (design notes, section Crossings).

@@ -272,7 +272,7 @@ def main():
     rst += rst_table(["figure"] + CORNERS,
                      [[words[name]] + [fmt(printed[c][name]) for c in CORNERS] for name in printed_names])
     rst += ["The wake's terms and each block's leakage with EN low, from the powerdown bench of the same run "
-            "(no limit; the wake row holds the latest of the first five):", ""]
+            "(no limit; the wake row holds the latest of the supply current's, OUT's and the tone's):", ""]
     rst += rst_table(["figure"] + CORNERS,
                      [[mode_words[name]] + [fmt(mode[c][name]) for c in CORNERS] for name in mode_names])
     rst += ["The model's parameters as the model bench fitted them at each corner of the same run:", ""]
