@@ -263,7 +263,9 @@ You can hold EN low while the supply ramps and raise it later, raise it with
 the supply, or toggle it while the transmitter's signal runs at IN: each case
 is a bench of the run named under Performance. While VDD ramps with EN low, OUT
 rises by up to about 0.1 V for a few hundred ns before the enable buffer has
-the supply to hold it (out_ramp_mv of the powerdown bench).
+the supply to hold it (out_ramp_mv of the powerdown bench, 36 to 105 mV at
+the five corners in a ``signoff sim`` of the working tree that became
+revision 7c52630, core extracted, not kept).
 
 At ff, 105 C the off devices leak: with EN low the follower's 200 um MSF, the
 200 um switch that feeds R_REF, the units and the reference's switches

@@ -413,8 +413,8 @@ neighbouring resistor gives it up:
 
 - the R_REF switch is 200 um (about 10 ohm, 1.7 to 2.2 mV at every corner),
   and R_REF is 10 ohm shorter, so the sink current stays within 0.1% of its
-  value with R_REF straight to VDD (operating points of the bias block at the
-  five corners, a scratch run that was not kept);
+  value with R_REF straight to VDD (operating points of the bias block's
+  schematic at the five corners, a scratch run that was not kept);
 - the enable buffer's PMOS is 40 um, because R_G's upper end is an AC ground
   for the C_C2 corner, and R_G gives up its 50 ohm;
 - the source switches under M1 and R_S are 10 um each and ten copies sit
@@ -493,8 +493,8 @@ current and of OUT stay within 2% and 10 mV of their final values and a
 sliding DFT of the tone at OUT stays within 1% (robdrv/wake.py, with its
 tests). The bench prints the wake's terms apart: the reference's restart
 (within 2%), VBP's settling (within 2 mV) and the supply's settling. In the
-first full run of the bench at the five corners on the working tree, not
-kept, they read 0.15 to 0.26 us, 0.76 to 1.25 us and 0.79 to 1.29 us, and
+first full run of the bench at the five corners on the working tree (core
+extracted, not kept), they read 0.15 to 0.26 us, 0.76 to 1.25 us and 0.79 to 1.29 us, and
 the wake itself 1.38 to 2.21 us (ss_hot), set at every corner by OUT's mean,
 which follows the follower's gate through R_G C_C2. R_b1 C_IN,p is 0.198 us
 at ss_hot, inside the 0.2 us that the wake budget allows it. The toggle
@@ -511,7 +511,8 @@ shutdown, and the row holds the larger. Both windows still carry a small
 charging current of the 30 pF of C_IN and the bias capacitors, so they read
 above the operating point with EN low (0.26 uA at ss_hot, 5.36 uA at ff_hot,
 0.05 uA at tt, operating points of the schematic that were not kept). The
-bench prints each block's leakage before the wake. At ff, 1.08 V, 105 C the
+bench prints each block's leakage before the wake. In its first full run
+(working tree, core extracted, not kept), at ff, 1.08 V, 105 C the
 follower's 200 um MSF (2.7 uA), the R_REF switch (1.05 uA), the 28 input
 units (0.5 uA) and the core's units are most of it, and the row there is
 pd_current_hot, at most 10 uA.
@@ -726,8 +727,9 @@ the last digit, so the second was not rerun.
 
 VBP's power-down pull-up left out
    The reference loses the PMOS that holds VBP at VDD with EN low. Planted
-   once in a copy (the powerdown bench at tt and ff_hot, and at both with
-   1.08 V and -40 C, an earlier cut of the mode whose pull-up was 2 um), it
+   once in a copy (``signoff sim`` of the powerdown bench at tt and ff_hot,
+   and at both with 1.08 V and -40 C, core extracted, on an earlier cut of
+   the mode whose pull-up was 2 um, not kept), it
    read 257 and 388 uA with EN low against 1 and 10 uA, a shutdown that never
    reached 10 uA in the 1.3 us window, and wakes of 1.2 to 1.5 us that still
    met their row. With nothing holding VBP, the unit PMOS devices stay on and
@@ -735,14 +737,16 @@ VBP's power-down pull-up left out
    The fault aims at pd_current_hot, which it fails by a factor of 39 on one
    run at ff_hot, the cheapest of the rows that it fails. On the finished
    mode, with its source switches and 10 um pull-up, the faults check of the
-   CI run of revision 7c52630 reads 274 uA against 10 there.
+   CI run of revision 7c52630 reads 274 uA against 10 there (core
+   extracted).
 
 Failures while building
 -----------------------
 
 EN that never rose
    The first powerdown deck wrote EN's edges as 3 us then 3.1 ns, so the
-   source's time went backwards and EN stayed low for the whole 9 us run. The
+   source's time went backwards and EN stayed low for the whole 9 us run
+   (``signoff sim`` at tt on the working tree, core extracted, not kept). The
    run still gave the power-down current (0.24 to 0.55 uA at tt, falling
    slowly as the bias capacitors charged), and the settling code, given that
    waveform, read a 3.5 us "wake" on the slowly falling leakage. The
@@ -753,38 +757,44 @@ EN that never rose
 R_REF's switch moved the sink 1%
    The first R_REF switch was 40 um, which drops 9 to 11 mV at the reference
    current (about 51 ohm at tt), and the follower's current fell from 4.0928
-   to 4.0532 mA at tt. A 200 um switch drops 1.7 to 2.2 mV at every corner,
+   to 4.0532 mA in the ac bench at tt (working tree, core extracted, not
+   kept). A 200 um switch drops 1.7 to 2.2 mV at every corner,
    so R_REF gives up its 10 ohm and the reference stays within 0.1% of its
-   value without the switch (operating points of the bias block, not kept).
+   value without the switch (operating points of the bias block's
+   schematic, not kept).
 
 The enable buffer moved the low band edge
    R_G's upper end first sat on a 2 um PMOS, about 1 kohm, in series with
    51 kohm for the C_C2 corner, and the lower band edge moved from 1.6518 to
-   1.6377 MHz at tt. The buffer's PMOS is now 40 um and R_G gives up the
-   50 ohm that remains. A 20 um PMOS alone read 1.6503 MHz.
+   1.6377 MHz in the ac bench at tt (working tree, core extracted, not
+   kept). The buffer's PMOS is now 40 um and R_G gives up the 50 ohm that
+   remains. A 20 um PMOS alone read 1.6503 MHz in the same bench.
 
 Power-down current over its row at ss_hot and ff_hot
-   The first full run of the powerdown bench read 1.73 uA at ss_hot against
+   The first full run of the powerdown bench (``signoff sim`` on the working
+   tree, core extracted, not kept) read 1.73 uA at ss_hot against
    1 uA and 10.14 uA at ff_hot against 10. The 1:8 mirror outputs M2 and M5,
    128 um by 2 um and off at full supply, leaked 0.39 and 0.44 uA at ss_hot
    and 1.79 and 2.96 uA at ff_hot (operating points with EN low), and VBP's
    2 um pull-up left VBP 10 mV under VDD 0.6 us after EN fell, so the units
    stayed slightly on. Source switches now stack M2 and M5, and the pull-up is
-   10 um. The same operating points read 0.26 and 5.39 uA in all.
+   10 um. The same operating points (schematic, not kept) read 0.26 and
+   5.39 uA in all.
 
 Drain switches moved the reference 1.1%
    The first stack put an NMOS switch in the drains of M2 and M5. Their
    sources sit near mid-rail, so at 1.08 V the switches were weak, and the
-   reference current fell from 8.3539 to 8.2611 uA at tt. The switches moved
+   reference current fell from 8.3539 to 8.2611 uA in the ac bench at tt
+   (working tree, core extracted, not kept). The switches moved
    to the sources, where a matched switch under M1 and under R_S cancels
    their drop in the loop.
 
 Eight switches under M5
    With eight copies of M1's source switch under M5, following the 1:8
-   ratio, the unit current fell 0.19% at tt (82.956 against 83.114 uA). M5
+   ratio, the unit current fell 0.19% in the ac bench at tt (82.956 against
+   83.114 uA, working tree, core extracted, not kept). M5
    carries 9.6 times M1's current, because its V_DS is higher, so its switch
    dropped 0.1 mV more. Ten copies read 83.127 uA.
-
 
 Input resistance under its first row
    The input impedance rows were first drafted on the replica-load driver,

@@ -54,7 +54,8 @@ Findings of the first review
        has its own pole. The branch joins past the output pole, because the
        odd products lead the transistors' linear path (design notes,
        Behavioural model). The model's IMD3 at 100 mV per tone is within
-       DR4_RANGE dB of the transistors' at the four corners.
+       0.20 to 0.96 dB of the transistors' at the five corners in the CI run
+       of revision 7c52630 (core extracted).
      - The model_agreement row at every corner (model bench).
    * - DR5
      - The R_F2 loop gain is near 1, so a margin could be taken at a stray
@@ -297,8 +298,7 @@ The plan beyond the specification (the load at its own current density, the
 power-down mode, the datasheet's full set and every block drawn) was reviewed
 by hand calculation. DR17 and DR18 concern the load at its own current
 density, which is now the product. DR19 and DR20 concern the power-down mode,
-which is built, and DR21 the drawn blocks, which is covered when those are
-drawn.
+which is built, and DR21 the drawn blocks, which are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -365,14 +365,26 @@ drawn.
        OUT's mean, which follows the follower's gate through R_G C_C2.
      - The wake, wake_cold and wake_toggle rows; restart_us, vbp_settle_us
        and wake_supply_us in the datasheet's results.
+   * - DR21
+     - VBP is made in the reference and VBN in the bias and mirrored in other
+       blocks, so a 150 um strap carrying the follower's 4 to 5.5 mA drops 7
+       to 10 mV, 7 to 10% of the unit or sink current, which a
+       capacitance-only extraction of the whole driver does not show.
+     - high
+     - The whole drawn driver is to be extracted with resistance, each bias
+       diode's source and VBP's decoupling returned to the mirrored devices'
+       rail, and the supply straps run on the top metals.
+     - Not covered yet: only the core is drawn, so the whole-driver
+       configuration does not exist. DR21 stands on the pending list.
 
-Findings of the fourth review on the power-down mode
-----------------------------------------------------
+Findings of the fourth review
+-----------------------------
 
-The fourth review read the landed product against the fifth corner and the
-plan's power-down mode. Two of its findings concern the power-down mode and
-are covered here. The others concern the crossings, the drawn blocks and the
-differential variant, which are not built yet and stand on the pending list.
+The fourth review ran the landed product at points outside the locked
+corners and read the plan's fifth corner, power-down mode and differential
+variant. DR22 is covered in part, DR23 and DR24 are covered by the power-down
+mode, and DR25 to DR27 wait for the differential variant. Each finding not
+covered in full stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +395,19 @@ differential variant, which are not built yet and stand on the pending list.
      - severity
      - fix
      - covered by
+   * - DR22
+     - At ff, 1.08 V, 105 C the unit current peaks at 114 uA and HD3 reads
+       -36.3 dBc against the project's -35, IMD3 -42.1 dBc and p1db 297 mV,
+       worse than at any of the four locked corners, where the crossings ran
+       no two-tone or harmonic bench.
+     - high
+     - The lock gains ff_hot (ff, 1.08 V, 105 C, low passives), so every row
+       is judged there. The crossings are to move to ff, 1.32 V, 105 C with
+       the two-tone and harmonic benches.
+     - Every row at ff_hot in CI (the CI run of revision 7c52630 reads HD3
+       -36.33 dBc and IMD3 -42.14 dBc there, core extracted). ``make
+       crossings`` runs only the powerdown bench at ff, 1.32 V, 105 C, so the
+       two-tone and harmonic benches there are not covered yet (pending).
    * - DR23
      - The density load's bias has two resistive paths, the 150 kohm pair
        from VDD to DN that sets VBNL and the 150 kohm under the VBPL
@@ -409,3 +434,31 @@ differential variant, which are not built yet and stand on the pending list.
      - The pd_current, pd_current_hot and shutdown rows with each block's
        leakage printed; the powerdown bench at ff, 105 C with 1.08 and 1.32 V
        (design notes, section Crossings).
+   * - DR25
+     - With no tail and no common-mode feedback, an input common mode
+       multiplies the signal in each half's second-order term, and the two
+       products add at the differential output (-60 dBc at ss_cold from
+       1.3 mV at each input).
+     - high
+     - A common-mode bench with a 1 mV common-mode tone at 475 MHz beside the
+       differential tone, holding the 975 MHz product to -60 dBc, and
+       imbalance limits of 0.2 dB and 1.2 degrees.
+     - Not covered yet: the differential variant is not built (pending).
+   * - DR26
+     - Two halves at ff, 1.32 V, 105 C draw about 42 mW against a 36 mW
+       budget taken from ff_cold.
+     - medium
+     - The variant's power rows hold 26 mW at tt and 42 mW at every corner
+       and crossing. The specification's 24 mW stays the single-ended
+       driver's.
+     - Not covered yet: the differential variant is not built (pending).
+   * - DR27
+     - ff_hot and the variant push CI to 44 to 63 minutes on 8 cores
+       against the 30-minute aim.
+     - medium
+     - The variant's 30-sample rows run on the capacitance-only extraction,
+       its fault aims at an AC-only row, and the ss_cold repeat of the
+       samples is a make target.
+     - Not covered yet: the variant is not built (pending). Without it the
+       CI run of revision 7c52630 took 48 min 0 s on 8 cores, most of the
+       added time in the power-down mode's benches (README).
