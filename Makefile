@@ -114,7 +114,7 @@ loadbenefit-split4: setup
 .PHONY: crossings reference-sweep out2-impedance extracted-core
 
 crossings: setup extracted-core
-	$(PYTHON) scripts/crossings.py --core build/extracted/robdrv_core.spice --jobs $(shell nproc)
+	$(PYTHON) scripts/crossings.py --core build/extracted/robdrv_core.spice
 
 reference-sweep: setup
 	$(PYTHON) scripts/reference_sweep.py

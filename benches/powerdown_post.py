@@ -10,11 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from robdrv import modes  # noqa: E402
 
-VECTORS = ("supply_current", "v(out)", "v(en)", "iref", "vbp")
-
 
 def main():
-    time, vectors, supply = modes.read("powerdown.txt", VECTORS)
+    time, vectors, supply = modes.read("powerdown.txt")
     (rise,), (fall,) = modes.enable_edges(time, vectors["v(en)"], supply, 1, 1)
     end = time[-1]
 

@@ -8,12 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from robdrv import modes  # noqa: E402
 
-VECTORS = ("supply_current", "v(out)", "v(en)", "iref", "vbp")
 TOGGLES = 3
 
 
 def main():
-    time, vectors, supply = modes.read("toggle.txt", VECTORS)
+    time, vectors, supply = modes.read("toggle.txt")
     # EN follows the supply ramp, so its first rise is the ramp's, not a toggle
     rises, falls = modes.enable_edges(time, vectors["v(en)"], supply, TOGGLES + 1, TOGGLES)
     rises, end = rises[1:], time[-1]

@@ -15,14 +15,14 @@ REFERENCE_SHARE = 0.02
 VBP_BAND = 2e-3
 
 
-def read(name, vectors):
-    """Time, the named vectors and the supply level of a bench's wrdata file in $SIGNOFF_DIR."""
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
-    time, found = spiceout.read_wrdata(path)
-    for vector in vectors:
-        if vector not in found:
-            raise spiceout.SpiceOutputError(f"{path}: no vector '{vector}'")
-    return time, found, float(os.environ["SIGNOFF_VDD"])
+# the waveforms that both mode benches write
+VECTORS = ("supply_current", "v(out)", "v(en)", "iref", "vbp")
+
+
+def read(name, vectors=VECTORS):
+    """Time, the named vectors by name and the supply level of a bench's wrdata file in $SIGNOFF_DIR."""
+    time, found = spiceout.read_waveforms(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, vectors)
+    return time, dict(zip(vectors, found)), float(os.environ["SIGNOFF_VDD"])
 
 
 def enable_edges(time, enable, supply, rising, falling):

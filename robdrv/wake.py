@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from robdrv import fourier
+
 SAMPLES_PER_PERIOD = 64
 PERIODS_MINIMUM = 4
 STEP_TOLERANCE = 1e-6
@@ -108,15 +110,9 @@ def checked(time, *waveforms, edge, window_end, frequency, final_window):
     if not frequency > 0 or not final_window > 0:
         raise ValueError(f"need frequency > 0 and final_window > 0 (got {frequency}, {final_window})")
     period = 1 / frequency
-    time = np.asarray(time, dtype=float)
-    waveforms = [np.asarray(values, dtype=float) for values in waveforms]
-    if time.ndim != 1 or any(values.shape != time.shape for values in waveforms):
-        raise ValueError("time and waveforms must be 1-D of equal length")
-    if not all(np.all(np.isfinite(values)) for values in (time, *waveforms)):
-        raise ValueError("time or waveforms hold non-finite values")
+    pairs = [fourier.waveform(time, values, 2) for values in waveforms]
+    time, waveforms = pairs[0][0], [values for _, values in pairs]
     steps = np.diff(time)
-    if np.any(steps < 0):
-        raise ValueError("time is not increasing")
 
     # keep the later of two points at one time, the value just after a breakpoint
     keep = np.append(steps > 0, True)
@@ -236,11 +232,7 @@ def level_time(time, values, *, edge, window_end, band, frequency=500e6, final_w
 
 def edges(time, level, threshold):
     """Rising and falling instants where level crosses threshold, by linear interpolation."""
-    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
-    if time.ndim != 1 or level.shape != time.shape or time.size < 2:
-        raise ValueError("time and level must be 1-D of equal length, at least 2 points")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(level)):
-        raise ValueError("time or level hold non-finite values")
+    time, level = fourier.waveform(time, level, 2)
     above = level > threshold
     found = {True: [], False: []}
     for index in np.flatnonzero(above[1:] != above[:-1]):

@@ -41,14 +41,14 @@ BENCHES = {
                                                 "wake_us": (None, 3), "shutdown_us": (None, 1)}),
 }
 
-# The power-down bench also runs at ff and 105 C with both supplies, the
-# leakage corner, where the power-down current is held to 10 uA.
-LEAKAGE = {
-    "ff_hot_low_supply": dict(process="ff", vdd=1.08, temp=105, res="bcs", cap="bcs",
-                              about="ff, 105 C, 1.08 V"),
+# The power-down bench also runs at ff, 105 C, 1.32 V. There and at the
+# ff, 105 C, 1.08 V crossing, the leakage corner, the power-down current is
+# held to 10 uA.
+HIGH_SUPPLY_LEAKAGE = {
     "ff_hot_high_supply": dict(process="ff", vdd=1.32, temp=105, res="bcs", cap="bcs",
                                about="ff, 105 C, 1.32 V"),
 }
+LEAKAGE = {"ff_hot_low_supply", "ff_hot_high_supply"}
 LEAKAGE_LIMITS = {"pd_current_ua": (None, 10)}
 
 # benches that are scripts of their own, run with a header and a netlist like signoff's
@@ -145,20 +145,18 @@ def main():
     parser.add_argument("--out", default="doc/crossings.rst")
     parser.add_argument("--workdir", default="build/crossings")
     parser.add_argument("--core", help="extracted core netlist to use in place of the schematic")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="runs side by side")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="runs side by side")
     args = parser.parse_args()
     core = Path(args.core).resolve() if args.core else None
     if core and not core.is_file():
         raise SystemExit(f"crossings: no core netlist {core}")
 
-    # list every bench at every crossing, and the power-down bench at the leakage corner
-    runs = [(name, corner, bench, limits) for name, corner in CROSSINGS.items()
-            for bench, (_, limits) in BENCHES.items()]
-    for name, corner in LEAKAGE.items():
-        if name not in CROSSINGS:
-            runs.append((name, corner, "powerdown", BENCHES["powerdown"][1]))
-    runs = [(name, corner, bench, dict(limits, **LEAKAGE_LIMITS) if name in LEAKAGE and bench == "powerdown"
-             else limits) for name, corner, bench, limits in runs]
+    # list every bench at every crossing, and the power-down bench at the high supply
+    runs = [(name, corner, bench) for name, corner in CROSSINGS.items() for bench in BENCHES]
+    runs += [(name, corner, "powerdown") for name, corner in HIGH_SUPPLY_LEAKAGE.items()]
+    runs = [(name, corner, bench, dict(BENCHES[bench][1], **LEAKAGE_LIMITS)
+             if bench == "powerdown" and name in LEAKAGE else BENCHES[bench][1])
+            for name, corner, bench in runs]
 
     # run them side by side, one ngspice thread each
     def run(task):

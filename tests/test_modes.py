@@ -23,18 +23,14 @@ def waveforms(reference_ua=8.35):
 
 
 def write(folder, vectors):
-    names = list(vectors)
-    lines = [" ".join(["time"] + names)]
-    lines += [" ".join(f"{value:.12e}" for value in [TIME[index]] + [vectors[name][index] for name in names])
-              for index in range(TIME.size)]
-    (folder / "powerdown.txt").write_text("\n".join(lines) + "\n")
+    spiceout.write_wrdata(folder / "powerdown.txt", "time", TIME, vectors)
 
 
 def test_edges_and_levels(tmp_path, monkeypatch):
     write(tmp_path, waveforms())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    time, vectors, supply = modes.read("powerdown.txt", ("supply_current", "v(out)", "v(en)", "iref", "vbp"))
+    time, vectors, supply = modes.read("powerdown.txt")
     (rise,), (fall,) = modes.enable_edges(time, vectors["v(en)"], supply, 1, 1)
     assert rise == pytest.approx(RISE, abs=STEP) and fall == pytest.approx(FALL, abs=STEP)
     current, output = modes.power_down(time, vectors, rise - STEP)
@@ -65,4 +61,4 @@ def test_missing_vector_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(spiceout.SpiceOutputError):
-        modes.read("powerdown.txt", ("supply_current", "v(out)", "v(en)", "iref", "vbp"))
+        modes.read("powerdown.txt")
