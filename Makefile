@@ -9,7 +9,7 @@ TYPICAL := build/typical
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all setup typical test check signoff layout layout-png unit-sweep floor model
+.PHONY: all setup typical test check signoff layout antenna layout-png unit-sweep floor model
 
 all: typical
 
@@ -52,8 +52,8 @@ $(TYPICAL_RUNS): typical-%:
 test: setup
 	$(PYTHON) -m pytest -q
 
-# measurement tests, then every configuration in signoff/
-check: test signoff
+# measurement tests, then every configuration in signoff/ and the antenna rules
+check: test signoff antenna
 
 signoff: setup layout model
 	@for config in $(CONFIGS); do \
@@ -70,9 +70,16 @@ build/model/robdrv.osdi: model/robdrv.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# drawn core, rebuilt from its script every time
+# every block drawn, then the whole driver and its LEF abstract, rebuilt from their scripts every time
+LEAVES := robdrv_input robdrv_core robdrv_follower robdrv_gmref robdrv_bias robdrv_enable
+
 layout:
-	$(KLAYOUT) layout/robdrv_core.py
+	@for leaf in $(LEAVES); do $(KLAYOUT) layout/$$leaf.py || exit 1; done
+	$(KLAYOUT) layout/robdrv.py
+
+# the kit's antenna rules, which signoff does not run, on every block and the whole driver
+antenna: layout
+	python3 scripts/antenna.py $(LEAVES) robdrv
 
 # picture of the drawn core for the documents
 layout-png: layout

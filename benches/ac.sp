@@ -11,38 +11,38 @@ xdut vdd 0 in out vdd robdrv
 .param cload=1p
 cload out 0 {cload}
 
+* replica unit on VBP, supplied through a copy of VDD
+esensevdd sensevdd 0 vdd 0 1
+xsensen sense sense 0 0 sg13_lv_nmos w=5u l=0.2u ng=2
+xsensep sense xdut.vbp sensevdd sensevdd sg13_lv_pmos w=11u l=0.2u ng=2
+
 * load bias probe
-* A unit outside the driver with its gates on VBNL and VBPL and its drain held
+* A unit's devices outside the driver, with their gates on VBNL and VBPL and its drain held
 * at OUT2 carries the load's DC currents, which the extracted core does not
 * name. Its gates draw no DC current and its drain source only senses OUT2.
-xprobe vdd 0 xdut.vbnl xdut.vbpl probe robdrv_unit
+xproben probe xdut.vbnl 0 0 sg13_lv_nmos w=5u l=0.2u ng=2
+xprobep probe xdut.vbpl vdd vdd sg13_lv_pmos w=11u l=0.2u ng=2
 eprobe probe 0 xdut.out2 0 1
 
 .control
-* reference current at the DC point
+* unit current at the DC point, from the replica on VBP
 op
-let iref_ua = 1e6 * @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
-echo "iref_ua = $&iref_ua"
-if iref_ua < 4.3
-  echo "reference current $&iref_ua uA is below 80% of its lowest design value"
+let unit_ua = 1e6 * abs(@n.xsensep.nsg13_lv_pmos[ids])
+echo "unit_ua = $&unit_ua"
+if unit_ua < 37.1
+  echo "unit current $&unit_ua uA is below 80% of its lowest design value"
   quit 1
 end
 
-* follower bias current at the DC point
-let follower_ma = 1e3 * @n.xdut.xfollower.xsink.nsg13_lv_nmos[ids]
-echo "follower_ma = $&follower_ma"
-
 * active load bias at the DC point
-let unit_ua = 1e6 * abs(@n.xdut.xinput.xs1u1.xn.nsg13_lv_nmos[ids])
-let load_nmos_ua = 1e6 * abs(@n.xprobe.xn.nsg13_lv_nmos[ids])
-let load_pmos_ua = 1e6 * abs(@n.xprobe.xp.nsg13_lv_pmos[ids])
+let load_nmos_ua = 1e6 * abs(@n.xproben.nsg13_lv_nmos[ids])
+let load_pmos_ua = 1e6 * abs(@n.xprobep.nsg13_lv_pmos[ids])
 let load_balance = load_pmos_ua / load_nmos_ua
 let load_density = load_nmos_ua / unit_ua
 let vbpl_v = v(xdut.vbpl)
 let vbnl_v = v(xdut.vbnl)
-let load_pmos_margin_v = abs(@n.xprobe.xp.nsg13_lv_pmos[vds]) - abs(@n.xprobe.xp.nsg13_lv_pmos[vdss])
-let load_nmos_margin_v = abs(@n.xprobe.xn.nsg13_lv_nmos[vds]) - abs(@n.xprobe.xn.nsg13_lv_nmos[vdss])
-echo "unit_ua = $&unit_ua"
+let load_pmos_margin_v = abs(@n.xprobep.nsg13_lv_pmos[vds]) - abs(@n.xprobep.nsg13_lv_pmos[vdss])
+let load_nmos_margin_v = abs(@n.xproben.nsg13_lv_nmos[vds]) - abs(@n.xproben.nsg13_lv_nmos[vdss])
 echo "load_nmos_ua = $&load_nmos_ua"
 echo "load_pmos_ua = $&load_pmos_ua"
 echo "load_balance = $&load_balance"

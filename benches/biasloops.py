@@ -12,10 +12,12 @@ from robdrv import loop, reference, spicerun  # noqa: E402
 
 # Each loop is opened inside a copy of robdrv_gmref, at the one wire that
 # closes it: the VBPL loop between DPL and the follower's gate, the VBNL loop
-# between DN and the divider. The two open ends become ports of the copy.
+# between DN and the divider. The two open ends become ports of the copy. The
+# copy may be the schematic or the extraction, whose devices have other names
+# and either terminal order, so each break is found by its model and nets.
 BREAKS = {
-    "vbpl": ("xsf VDD DPL VBPL VSS", "xsf VDD LOOPB VBPL VSS"),
-    "vbnl": ("xrsn2 VBNL DN VSS", "xrsn2 VBNL LOOPB VSS"),
+    "vbpl": ("sg13_lv_nmos", "DPL", {"VDD", "VBPL"}),
+    "vbnl": ("rppd", "DN", {"VBNL"}),
 }
 DRIVEN = {"vbpl": "DPL", "vbnl": "DN"}
 
@@ -52,16 +54,39 @@ def subckt(netlist, name):
     return match.group(0)
 
 
+def break_line(line, name):
+    """The line with the loop's driven net moved to LOOPB, or None when the line is not the break."""
+    model, driven, others = BREAKS[name]
+    words = line.split()
+    if model not in words or not words[0].lower().startswith("x"):
+        return None
+    nets = words[1:words.index(model)]
+    upper = [net.upper() for net in nets]
+    if model == "rppd":
+        ends = upper[:2]
+        if sorted(ends) != sorted([driven] + list(others)):
+            return None
+        position = ends.index(driven)
+    else:
+        if len(nets) != 4 or upper[1] != driven or {upper[0], upper[2]} != others:
+            return None
+        position = 1
+    nets[position] = "LOOPB"
+    return " ".join([words[0]] + nets + words[words.index(model):])
+
+
 def opened(text, name):
     """The reference with one loop opened, as robdrv_gmref_NAME with the driven node and LOOPB as ports."""
-    old, new = BREAKS[name]
-    if text.count(old) != 1:
-        raise BenchError(f"robdrv_gmref holds {text.count(old)} of '{old}', expected one")
-    text = text.replace(old, new)
-    header = text.splitlines()[0]
+    lines = text.splitlines()
+    found = [n for n, line in enumerate(lines) if break_line(line, name)]
+    if len(found) != 1:
+        raise BenchError(f"robdrv_gmref holds {len(found)} devices at the {name} break, expected one")
+    lines[found[0]] = break_line(lines[found[0]], name)
+    header = lines[0]
     if header.split() != [".subckt", "robdrv_gmref", "VDD", "VSS", "VBP", "VBPL", "VBNL", "ENI", "ENB"]:
         raise BenchError(f"unexpected robdrv_gmref ports: {header}")
-    text = text.replace(header, f".subckt robdrv_gmref_{name} VDD VSS VBP VBPL VBNL ENI ENB {DRIVEN[name]} LOOPB", 1)
+    lines[0] = f".subckt robdrv_gmref_{name} VDD VSS VBP VBPL VBNL ENI ENB {DRIVEN[name]} LOOPB"
+    text = "\n".join(lines)
     return re.sub(r"^\.ends robdrv_gmref\s*$", f".ends robdrv_gmref_{name}", text, flags=re.MULTILINE | re.IGNORECASE)
 
 
@@ -81,8 +106,9 @@ def main():
             f"xref{name} vdd 0 vbp{name} vbpl{name} vbnl{name} vdd 0 a{name} b{name} robdrv_gmref_{name}",
             f"vp{name} b{name} a{name} dc 0 ac 1",
             f"ip{name} 0 b{name} dc 0 ac 0",
+            reference.sense_line(f"vbp{name}", f"sense{name}"),
         ]
-        checks.append(reference.check_lines(f"xref{name}", f"iref_{name}_ua"))
+        checks.append(reference.check_lines(f"sense{name}", f"unit_{name}_ua"))
         vectors += [f"v(b{name})", f"i(vp{name})"]
         alters += [f"alter vp{name} acmag=0", f"alter ip{name} acmag=1"]
     deck = DECK.format(header=header, netlist=netlist_path, copies="\n".join(copies),
@@ -92,7 +118,7 @@ def main():
     figures = spicerun.run_deck(folder, deck)
 
     for name in BREAKS:
-        print(f"iref_{name}_ua = {figures[f'iref_{name}_ua']:.4f}")
+        print(f"unit_{name}_ua = {figures[f'unit_{name}_ua']:.4f}")
         frequency, gain = loop.loop_gain_files(
             folder / "probe_run1.txt", folder / "probe_run2.txt", f"v(b{name})", f"i(vp{name})")
         margin = loop.phase_margin(frequency, gain)

@@ -8,17 +8,22 @@ rsrc src in 50
 xdut vdd 0 in out vdd robdrv
 cload out 0 1p
 
+* replica unit on VBP, supplied through a copy of VDD
+esensevdd sensevdd 0 vdd 0 1
+xsensen sense sense 0 0 sg13_lv_nmos w=5u l=0.2u ng=2
+xsensep sense xdut.vbp sensevdd sensevdd sg13_lv_pmos w=11u l=0.2u ng=2
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* reference current at the DC point
+* unit current at the DC point, from the replica on VBP
 op
-let iref_ua = 1e6 * @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
-echo "iref_ua = $&iref_ua"
-if iref_ua < 4.3
-  echo "reference current $&iref_ua uA is below 80% of its lowest design value"
+let unit_ua = 1e6 * abs(@n.xsensep.nsg13_lv_pmos[ids])
+echo "unit_ua = $&unit_ua"
+if unit_ua < 37.1
+  echo "unit current $&unit_ua uA is below 80% of its lowest design value"
   quit 1
 end
 

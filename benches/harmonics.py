@@ -16,21 +16,22 @@ vdd vdd 0 {{vdd}}
 rsrc src in 50
 xdut vdd 0 in out vdd robdrv
 cload out 0 1p
+{sense}
 """
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/harmonics"))
     header = spicerun.signoff_header()
-    circuit = CIRCUIT.format(root=spicerun.ROOT, source=singletone.tone_source("src"))
+    circuit = CIRCUIT.format(root=spicerun.ROOT, source=singletone.tone_source("src"), sense=reference.sense_line("xdut.vbp"))
 
     # search the level and take the harmonics
     print(f"harmonics: level search in {folder}", flush=True)
     result = singletone.run(
         folder, "robdrv single tone", circuit, "out", header, os.environ.get("SIGNOFF_NETLIST"),
-        prelude=reference.check_lines("xdut.xgmref"))
+        prelude=reference.check_lines())
 
-    print(f"iref_ua = {result.figures['iref_ua']:.4f}")
+    print(f"unit_ua = {result.figures['unit_ua']:.4f}")
     print(f"source_mv = {result.figures['source_mv']:.4f}")
     print(f"tone_mv = {result.tone_mv:.4f}")
     print(f"hd2_dbc = {result.harmonics_dbc[2]:.3f}")

@@ -63,17 +63,18 @@ def main():
 
     # search the level in each circuit and run the AC without the load side by side
     # Each run has its own folder and deck, so the figures are those of running them in turn.
-    circuits = (("load", WITH_LOAD, "xdut.xgmref"), ("noload", WITHOUT_LOAD, "xgmref"), ("follower", FOLLOWER, None))
+    circuits = (("load", WITH_LOAD, "xdut.vbp"), ("noload", WITHOUT_LOAD, "vbp"), ("follower", FOLLOWER, None))
     lines = ["* robdrv without the active load"]
     lines += [f".include {header}"]
     lines += [f".include {netlist}"] if netlist else []
-    lines += [WITHOUT_LOAD, SUPPLY, AC_CONTROL.format(check=reference.check_lines("xgmref", "iref_ac_ua"))]
+    lines += [WITHOUT_LOAD, reference.sense_line("vbp"), SUPPLY, AC_CONTROL.format(check=reference.check_lines(figure="unit_ac_ua"))]
     with ThreadPoolExecutor(max_workers=max(1, WORKERS)) as pool:
         searches = {}
-        for name, circuit, gmref in circuits:
+        for name, circuit, vbp in circuits:
             print(f"loadbenefit: level search {name} in {folder / name}", flush=True)
-            text = circuit.format(root=spicerun.ROOT) + SUPPLY + sources
-            prelude = reference.check_lines(gmref, f"iref_{name}_ua") if gmref else ""
+            sense = reference.sense_line(vbp) + "\n" if vbp else ""
+            text = circuit.format(root=spicerun.ROOT) + sense + SUPPLY + sources
+            prelude = reference.check_lines(figure=f"unit_{name}_ua") if vbp else ""
             searches[name] = pool.submit(
                 levelsearch.run, folder / name, f"robdrv {name}", text, "out", header, netlist, prelude=prelude)
         print(f"loadbenefit: AC without the load in {folder / 'ac'}", flush=True)
@@ -82,7 +83,7 @@ def main():
         ac = ac_run.result()
 
     for name in ("load", "noload"):
-        print(f"iref_{name}_ua = {results[name].figures[f'iref_{name}_ua']:.4f}")
+        print(f"unit_{name}_ua = {results[name].figures[f'unit_{name}_ua']:.4f}")
     for name, result in results.items():
         print(f"imd3_{name}_dbc = {result.imd3_dbc:.3f}")
         print(f"tone_{name}_mv = {min(result.tone_low_mv, result.tone_high_mv):.4f}")

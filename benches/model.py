@@ -39,7 +39,7 @@ def main():
     print(f"model: model two-tone in {folder / 'model'}", flush=True)
     model = modelrun.model_twotone(folder / "model", header, parameters, osdi)
 
-    print(f"iref_ua = {ac['iref_ua']:.4f}")
+    print(f"unit_ua = {ac['unit_ua']:.4f}")
     print(f"a1 = {pole.a1:.6g}")
     print(f"f_out_mhz = {pole.f_out / 1e6:.3f}")
     print(f"ac_fit_residual = {pole.residual:.3e}")

@@ -23,7 +23,7 @@ def main():
     print(f"modelgain: model AC in {folder / 'model'}", flush=True)
     gain_db = modelrun.model_gain(folder / "model", header, modelrun.Parameters(a1=pole.a1, f_out=pole.f_out), osdi)
 
-    print(f"iref_ua = {ac['iref_ua']:.4f}")
+    print(f"unit_ua = {ac['unit_ua']:.4f}")
     print(f"a1 = {pole.a1:.6g}")
     print(f"f_out_mhz = {pole.f_out / 1e6:.3f}")
     print(f"ac_fit_residual = {pole.residual:.3e}")

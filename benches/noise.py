@@ -27,6 +27,7 @@ vsrc src 0 dc 0 ac 1
 {source} src in {resistance}
 xdut vdd 0 in out vdd robdrv
 cload out 0 1p
+{sense}
 
 .control
 set numdgt=12
@@ -59,9 +60,9 @@ def main():
     deck = DECK.format(
         header=header, netlist=f".include {netlist}" if netlist else "", root=spicerun.ROOT,
         source=SOURCE, resistance=RESISTANCE, frequency=FREQUENCY, parts=PARTS,
-        check=reference.check_lines("xdut.xgmref"))
+        sense=reference.sense_line("xdut.vbp"), check=reference.check_lines())
     figures = spicerun.run_deck(folder, deck)
-    for name in ("iref_ua", "source_gain", "source_temp_c"):
+    for name in ("unit_ua", "source_gain", "source_temp_c"):
         if name not in figures:
             raise spicerun.SimulationError(f"{folder}: the run printed no {name}")
 
@@ -72,7 +73,7 @@ def main():
     result = noise.analyse(parts, SOURCE, figures["source_gain"], figures["source_temp_c"], RESISTANCE)
     print(f"noise: {len(result.resistors)} kit resistors, each with thermal noise", flush=True)
 
-    print(f"iref_ua = {figures['iref_ua']:.4f}")
+    print(f"unit_ua = {figures['unit_ua']:.4f}")
     print(f"output_noise_nv = {result.output_nv:.4f}")
     print(f"source_noise_nv = {result.source_nv:.4f}")
     print(f"source_noise_ratio = {result.source_ratio:.6f}")

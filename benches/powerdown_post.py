@@ -34,7 +34,7 @@ def main():
     modes.show("wake_tone_us", settled.amplitude_settled * 1e6)
     modes.show("restart_us", restart * 1e6)
     modes.show("vbp_settle_us", vbp * 1e6)
-    modes.show("iref_wake_ua", reference * 1e6)
+    modes.show("unit_wake_ua", reference * 1e6)
     modes.show("on_current_ma", settled.current * 1e3)
 
     # shutdown, the falling edge to under 10 uA

@@ -40,29 +40,38 @@ xfolll vdd 0 outl2 outl vbnl vdd 0 robdrv_follower
 xbiasl vdd 0 vbnl 0 robdrv_bias
 cloadl outl 0 1p
 
+* replica units on each copy's VBP, supplied through a copy of VDD
+esensevdd sensevdd 0 vdd 0 1
+xsensemn sensem sensem 0 0 sg13_lv_nmos w=5u l=0.2u ng=2
+xsensemp sensem vbpm sensevdd sensevdd sg13_lv_pmos w=11u l=0.2u ng=2
+xsensein sensei sensei 0 0 sg13_lv_nmos w=5u l=0.2u ng=2
+xsenseip sensei vbpi sensevdd sensevdd sg13_lv_pmos w=11u l=0.2u ng=2
+xsenseln sensel sensel 0 0 sg13_lv_nmos w=5u l=0.2u ng=2
+xsenselp sensel vbpl sensevdd sensevdd sg13_lv_pmos w=11u l=0.2u ng=2
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* reference currents at the DC point
+* unit currents at the DC point, from a replica unit on each copy's VBP
 op
-let iref_m_ua = 1e6 * @n.xrefm.xm1.nsg13_lv_nmos[ids]
-echo "iref_m_ua = $&iref_m_ua"
-if iref_m_ua < 4.3
-  echo "reference current $&iref_m_ua uA is below 80% of its lowest design value"
+let unit_m_ua = 1e6 * abs(@n.xsensemp.nsg13_lv_pmos[ids])
+echo "unit_m_ua = $&unit_m_ua"
+if unit_m_ua < 37.1
+  echo "unit current $&unit_m_ua uA is below 80% of its lowest design value"
   quit 1
 end
-let iref_i_ua = 1e6 * @n.xrefi.xm1.nsg13_lv_nmos[ids]
-echo "iref_i_ua = $&iref_i_ua"
-if iref_i_ua < 4.3
-  echo "reference current $&iref_i_ua uA is below 80% of its lowest design value"
+let unit_i_ua = 1e6 * abs(@n.xsenseip.nsg13_lv_pmos[ids])
+echo "unit_i_ua = $&unit_i_ua"
+if unit_i_ua < 37.1
+  echo "unit current $&unit_i_ua uA is below 80% of its lowest design value"
   quit 1
 end
-let iref_l_ua = 1e6 * @n.xrefl.xm1.nsg13_lv_nmos[ids]
-echo "iref_l_ua = $&iref_l_ua"
-if iref_l_ua < 4.3
-  echo "reference current $&iref_l_ua uA is below 80% of its lowest design value"
+let unit_l_ua = 1e6 * abs(@n.xsenselp.nsg13_lv_pmos[ids])
+echo "unit_l_ua = $&unit_l_ua"
+if unit_l_ua < 37.1
+  echo "unit current $&unit_l_ua uA is below 80% of its lowest design value"
   quit 1
 end
 

@@ -16,18 +16,23 @@ rsrc src in 50
 xdut vdd 0 in out en robdrv
 cload out 0 1p
 
+* replica unit on VBP, supplied through a copy of VDD
+esensevdd sensevdd 0 vdd 0 1
+xsensen sense sense 0 0 sg13_lv_nmos w=5u l=0.2u ng=2
+xsensep sense xdut.vbp sensevdd sensevdd sg13_lv_pmos w=11u l=0.2u ng=2
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(vdd) i(vdd) v(out) v(en) v(xdut.vbp) @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
+save v(vdd) i(vdd) v(out) v(en) v(xdut.vbp) @n.xsensep.nsg13_lv_pmos[ids]
 * 50 ps steps, 40 a period of the tone
 tran 50p 16.1u 0 50p
 
 * waveforms for the settling measurements
 let supply_current = -i(vdd)
-let iref = @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
+let unit = abs(@n.xsensep.nsg13_lv_pmos[ids])
 let vbp = v(xdut.vbp)
-wrdata toggle.txt supply_current v(out) v(en) iref vbp
+wrdata toggle.txt supply_current v(out) v(en) unit vbp
 .endc
 .end

@@ -17,12 +17,13 @@ vdd vdd 0 {{vdd}}
 rsrc src in 50
 xdut vdd 0 in out vdd robdrv
 cload out 0 1p
+{sense}
 """
 
-# A stage 1 unit shares the bias of stage 2 and the load, and keeps its device
-# names when the core is extracted, so it gives the pair overdrive.
-UNIT = """let unit_current = abs(@n.xdut.xinput.xs1u1.xn.nsg13_lv_nmos[ids])
-let unit_gm = @n.xdut.xinput.xs1u1.xn.nsg13_lv_nmos[gm] + @n.xdut.xinput.xs1u1.xp.nsg13_lv_pmos[gm]
+# The replica unit on VBP carries the unit current at the unit's bias, and
+# keeps its device names when every block is extracted, so it gives the pair overdrive.
+UNIT = """let unit_current = abs(@n.xsensen.nsg13_lv_nmos[ids])
+let unit_gm = @n.xsensen.nsg13_lv_nmos[gm] + @n.xsensep.nsg13_lv_pmos[gm]
 echo "unit_current = $&unit_current"
 echo "unit_gm = $&unit_gm"
 """
@@ -33,13 +34,13 @@ GATES = {"stage2": "v(xdut.x)", "load": "v(xdut.xcore.gl)"}
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/twotone"))
     header = spicerun.signoff_header()
-    circuit = CIRCUIT.format(root=spicerun.ROOT, sources=levelsearch.tone_sources("src"))
+    circuit = CIRCUIT.format(root=spicerun.ROOT, sources=levelsearch.tone_sources("src"), sense=reference.sense_line("xdut.vbp"))
 
     # search the level and measure
     print(f"twotone: level search in {folder}", flush=True)
     result = levelsearch.run(
         folder, "robdrv two-tone", circuit, "out", header, os.environ.get("SIGNOFF_NETLIST"),
-        prelude=reference.check_lines("xdut.xgmref") + "\n" + UNIT, probes=list(GATES.values()))
+        prelude=reference.check_lines() + "\n" + UNIT, probes=list(GATES.values()))
 
     # gate swings against the pair overdrive
     overdrive = gateswing.pair_overdrive(result.figures["unit_current"], result.figures["unit_gm"])
@@ -50,7 +51,7 @@ def main():
             raise SpiceOutputError(f"{result.data}: no vector '{vector}'")
         swings[name] = gateswing.peak_swing(time, vectors[vector], levelsearch.SETTLE, time[-1])
 
-    print(f"iref_ua = {result.figures['iref_ua']:.4f}")
+    print(f"unit_ua = {result.figures['unit_ua']:.4f}")
     print(f"tone_low_mv = {result.tone_low_mv:.4f}")
     print(f"tone_high_mv = {result.tone_high_mv:.4f}")
     print(f"imd3_dbc = {result.imd3_dbc:.3f}")

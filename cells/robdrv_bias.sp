@@ -23,8 +23,4 @@ xpdvbn VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xcdec1 VBN VSS cap_cmim w=70e-6 l=70e-6
 xcdec2 VBN VSS cap_cmim w=70e-6 l=70e-6
 
-* estimated wire load, block not drawn yet
-cvbn VBN VSS 10f
-cvref VREF VSS 10f
-
 .ends robdrv_bias

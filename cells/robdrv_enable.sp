@@ -15,9 +15,4 @@ xp1 ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xn2 ENI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xp2 ENI ENB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4
 
-* estimated wire loads, block not drawn yet
-* ENI and ENB run to every block
-ceni ENI VSS 30f
-cenb ENB VSS 30f
-
 .ends robdrv_enable

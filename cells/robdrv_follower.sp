@@ -26,8 +26,4 @@ xsink OUT VBN VSS VSS sg13_lv_nmos w=800u l=0.4u ng=160
 * 2 fF to the 1 pF on OUT
 xpdout OUT ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* estimated wire loads, block not drawn yet
-cgate gate VSS 10f
-cout OUT VSS 20f
-
 .ends robdrv_follower

@@ -5,18 +5,19 @@
 * beta multiplier, 1:8 NMOS pair
 * Wide devices at about 0.5 uA/um keep both branches inside 1.08 V at -40 C.
 * L = 2u for output resistance, because the unit current follows the mirror's V_DS.
-xm1 VN VN S1 VSS sg13_lv_nmos w=16u l=2u ng=2
+* M1 shares M5's sources, so that the drop along their wiring is common to the mirror
+xm1 VN VN S5 VSS sg13_lv_nmos w=16u l=2u ng=2
 xm2 VPG VN SRC VSS sg13_lv_nmos w=128u l=2u ng=16
 * R_S: 10.9 kohm at tt sets 8.35 uA
 xrs SRC S2 VSS rppd w=1e-6 l=42e-6 b=0
 * source switches, off in power-down
 * M2 and M5, off at full supply, leaked 0.4 uA each at ss_hot and 1.8 and
 * 3.0 uA at ff, 1.08 V, 105 C. A switch under each source stacks them. One
-* under M1 and one under R_S at the same size and current, and ten under M5,
-* drop the same 0.5 mV in each, so VN, the loop and every mirror ratio stay
-* within 0.05%. A drain switch, with its source near mid-rail, was too
-* weak at 1.08 V and moved the reference 1.1%.
-xsw1 S1 ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+* under R_S, and eleven under M1 and M5 at the same current each, drop the
+* same 0.5 mV, so VN, the loop and every mirror ratio stay within 0.05%. A
+* drain switch, with its source near mid-rail, was too weak at 1.08 V and
+* moved the reference 1.1%.
+xsw1 S5 ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 xsw2 S2 ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 xm3 VPG VPG VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 xm4 VN VPG VDD VDD sg13_lv_pmos w=16u l=2u ng=2
@@ -39,7 +40,7 @@ xmsten STS ENI VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * unit bias
 * 8x M1 feeds a diode that is one unit PMOS, so every unit mirrors about 80 uA
 xm5 VBP VN S5 VSS sg13_lv_nmos w=128u l=2u ng=16
-* M5 carries 9.6 times M1's current at its higher V_DS, so ten copies of M1's switch
+* M5 carries 9.6 times M1's current at its higher V_DS, so ten more copies of the switch
 xsw5a S5 ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 xsw5b S5 ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 xsw5c S5 ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
@@ -98,20 +99,5 @@ xcvbpl VBPL VDD cap_cmim w=45e-6 l=45e-6
 * L 0.5u, because each leaks into a bias node that a 150 kohm path holds
 xpdvbnl VBNL ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xpdvbpl VBPL ENI VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-
-* estimated wire loads, block not drawn yet
-cvn VN VSS 10f
-cvpg VPG VSS 10f
-cvbp VBP VSS 30f
-cvbpl VBPL VSS 20f
-cvbnl VBNL VSS 20f
-cdn DN VSS 10f
-cdpl DPL VSS 10f
-csts STS VSS 2f
-cs1 S1 VSS 5f
-cs2 S2 VSS 5f
-cs5 S5 VSS 10f
-cvddn VDDN VSS 5f
-csfs SFS VSS 5f
 
 .ends robdrv_gmref

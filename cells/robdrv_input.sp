@@ -56,9 +56,4 @@ xs1u26 VDD VSS G1 G1P X robdrv_unit
 xs1u27 VDD VSS G1 G1P X robdrv_unit
 xs1u28 VDD VSS G1 G1P X robdrv_unit
 
-* estimated wire loads, block not drawn yet
-cg1 G1 VSS 20f
-cg1p G1P VSS 20f
-cx X VSS 20f
-
 .ends robdrv_input

@@ -4,7 +4,9 @@ import math
 import os
 import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (CONT, CONT_SPACE, TOPVIA, M5_TOPVIA_ENCLOSURE, TM1_WIDTH, TM1_SPACE, TOPVIA2, TV2_ENCLOSURE, TM2_WIDTH, WIDE_SPACE,
+                  Canvas, UnitRows, snap, stop)
 
 # Counts and sizes, equal to the core's schematic
 N2 = 30
@@ -20,17 +22,7 @@ R_BL = {"w": 0.5, "l": 60.0, "b": 5}  # R_bp and R_bn
 
 OUTPUT = "build/layout/robdrv_core.gds"
 
-# Kit rules used here (um)
-GRID = 0.005
-CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.18, 0.07
-VIA, VIA_SPACE, VIA_ENCLOSURE = 0.19, 0.22, 0.05
-TOPVIA, M5_TOPVIA_ENCLOSURE = 0.42, 0.1
-TM1_WIDTH, TM1_SPACE = 1.64, 1.64
-TOPVIA2, TV2_ENCLOSURE, TM2_WIDTH = 0.9, 0.5, 2.0
-WIDE_SPACE = 0.6  # Metal5 beside a plate, and TopMetal1 to another MIM
-
 # Floorplan (um)
-BAR = 2 * CONT_ENCLOSURE + CONT  # poly bar joining a unit's two fingers
 # Each rail is fed at one end, so Metal1 alone must carry the core's whole current:
 # 3.55 mA at ff, 105 C, 1.08 V against 1 mA/um in the kit's technology LEF.
 RAIL_GAP, RAIL = 0.95, 4.0  # rails in Metal1 and Metal2
@@ -43,105 +35,12 @@ BRIDGE = 4.0
 XP_RISER = 12.0  # under the inner capacitor column on each side
 GL_RISER = 3.5  # TopMetal1 spacing from the GLP riser at the centre
 BIAS_ROWS = 4  # slots above the load capacitors, for R_bp and R_bn of 61 um
+PAD = 4.0  # supply pads, Metal1 to TopMetal1
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("robdrv_core")
-
-
-def stop(message):
-    print(f"layout: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, x2 = sorted((snap(x1), snap(x2)))
-    y1, y2 = sorted((snap(y1), snap(y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(x1, y1, x2, y2))
-
-
-def label(text, metal, x, y):
-    top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-
-def cuts(layer, x1, y1, x2, y2, size, space):
-    """As many square cuts as fit in a box, centred."""
-    columns = max(1, int((x2 - x1 + space) // (size + space) + 1e-6))
-    rows = max(1, int((y2 - y1 + space) // (size + space) + 1e-6))
-    left = (x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2
-    bottom = (y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x = snap(left + column * (size + space))
-            y = snap(bottom + row * (size + space))
-            rect(layer, x, y, x + size, y + size)
-
-
-def vias(layer, x1, y1, x2, y2):
-    """Via1 or Via2 cuts in a box that both metals cover."""
-    e = VIA_ENCLOSURE
-    cuts(layer, x1 + e, y1 + e, x2 - e, y2 - e, VIA, VIA_SPACE)
-
-
-def stack(x, y, low, high):
-    """One via at each level from METALS[low] up to METALS[high], on pads."""
-    for level in range(low, high + 1):
-        metal, half = METALS[level], 0.2
-        if metal == "Metal1":
-            half = 0.15
-        elif metal == "Metal5" and level < high:
-            half = TOPVIA / 2 + M5_TOPVIA_ENCLOSURE
-        elif metal == "TopMetal1":
-            half = TM1_WIDTH / 2
-        rect(metal, x - half, y - half, x + half, y + half)
-    for level in range(low, high):
-        size = TOPVIA if VIAS[level] == "TopVia1" else VIA
-        rect(VIAS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def pcell(name, **params):
-    values = {key: f"{value:g}u" if key in ("w", "l") else str(value) for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", values)
-    if cell is None:
-        stop(f"PCell {name} not found; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
-
-
-def boxes(cell, layer):
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-    dbu = layout.dbu
-    return sorted((p.bbox().left * dbu, p.bbox().bottom * dbu, p.bbox().right * dbu, p.bbox().top * dbu) for p in region.each())
-
-
-class Device:
-    """Where a MOS PCell puts its source and drain metal, its fingers and its active."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.strips = [(x1, x2) for x1, _, x2, _ in boxes(cell, "Metal1")]
-        poly = boxes(cell, "GatPoly")
-        self.gates = [(x1, x2) for x1, _, x2, _ in poly]
-        self.endcap = -poly[0][1]
-        _, _, self.width, self.height = boxes(cell, "Activ")[-1]
-        self.pitch = self.strips[-1][0] - self.strips[0][0]
+canvas = Canvas("robdrv_core")
+layout, top = canvas.layout, canvas.top
+rect, label, cuts, vias, stack = canvas.rect, canvas.label, canvas.cuts, canvas.vias, canvas.stack
+pcell, place, top_via2 = canvas.pcell, canvas.place, canvas.top_via2
 
 
 # check the ranges that the floorplan covers
@@ -149,93 +48,30 @@ if not (20 <= N2 <= 40 and NL == 1):
     stop(f"N2 = {N2} and NL = {NL}: the floorplan holds N2 of 20 to 40 and one load unit")
 if not 9.5 <= R_F2_LENGTH <= 15.0:
     stop(f"R_F2 length {R_F2_LENGTH} um is outside the 9.5 to 15 um that the floorplan holds")
-if NMOS["ng"] != 2 or PMOS["ng"] != 2:
-    stop("the unit is drawn with two fingers, one drain between two sources")
 print(f"layout: robdrv_core with N2 = {N2}, NL = {NL}")
 
 # create each PCell variant once
-nmos = Device(pcell("nmos", **NMOS))
-pmos = Device(pcell("pmos", **PMOS))
+nmos, pmos = UnitRows.devices(canvas, NMOS, PMOS)
 cap = pcell("cmim", **CAP)
 r_f2 = pcell("rppd", **R_F2)
 r_fc = pcell("rppd", **R_FC)
 r_b2 = pcell("rppd", **R_B2)
 r_bl = pcell("rppd", **R_BL)
-if nmos.strips != pmos.strips or nmos.gates != pmos.gates:
-    stop("the NMOS and PMOS units need the same columns to share one row plan")
 
 # plan the rows with the load units about x = 0; an odd N2 puts its extra unit on the right
 left = N2 // 2
 kinds = ["dummy"] + ["stage2"] * left + ["load"] * NL + ["stage2"] * (N2 - left) + ["dummy"]
 loads = [i for i, kind in enumerate(kinds) if kind == "load"]
-pitch = nmos.pitch
-row_width = (len(kinds) - 1) * pitch + nmos.width
-x0 = snap(-sum(nmos.strips[1]) / 2 - pitch * (loads[0] + loads[-1]) / 2)
-x_end = x0 + row_width
-unit_x = [x0 + i * pitch for i in range(len(kinds))]
+x0 = snap(-sum(nmos.strips[1]) / 2 - nmos.pitch * (loads[0] + loads[-1]) / 2)
+rows = UnitRows(canvas, nmos, pmos, kinds, x0, OUT2_GAP, OUT2_WIDTH, PMOS_GAP, RAIL_GAP, RAIL)
+pitch, x_end, unit_x, drain = rows.pitch, rows.x_end, rows.unit_x, rows.drain
 inner_left, inner_right = loads[0] - 1, loads[-1] + 1
+wn, wp, gate_n, gate_p, yp, yt = rows.wn, rows.wp, rows.gate_n, rows.gate_p, rows.yp, rows.yt
+out2_bottom, out2_top, out2_y = rows.out_bottom, rows.out_top, rows.out_y
+vss_top, vss_bottom, vdd_bottom, vdd_top = rows.vss_top, rows.vss_bottom, rows.vdd_bottom, rows.vdd_top
 
-# stack the heights: NMOS active from 0, OUT2, PMOS active, with gate wires and rails outside
-wn, wp = nmos.height, pmos.height
-gate_n = -nmos.endcap - 0.05 - BAR / 2
-out2_bottom = wn + OUT2_GAP
-out2_top = out2_bottom + OUT2_WIDTH
-out2_y = (out2_bottom + out2_top) / 2
-yp = out2_top + PMOS_GAP
-yt = yp + wp
-gate_p = yt + pmos.endcap + 0.05 + BAR / 2
-vss_top = -RAIL_GAP
-vss_bottom = vss_top - RAIL
-vdd_bottom = yt + RAIL_GAP
-vdd_top = vdd_bottom + RAIL
-
-
-def drain(i):
-    x1, x2 = nmos.strips[1]
-    return unit_x[i] + (x1 + x2) / 2
-
-
-def gate_bar(i, y, toward):
-    """Poly bar across the unit's two fingers, its contacts and Metal1 pad; toward is +1 where the active is above."""
-    x1 = unit_x[i] + nmos.gates[0][0]
-    x2 = unit_x[i] + nmos.gates[-1][1]
-    rect("GatPoly", x1, y - toward * BAR / 2, x2, y + toward * (BAR / 2 + 0.05))
-    count = int((x2 - x1 - 2 * CONT_ENCLOSURE + CONT_SPACE) // (CONT + CONT_SPACE))
-    span = count * CONT + (count - 1) * CONT_SPACE
-    start = (x1 + x2) / 2 - span / 2
-    for n in range(count):
-        cx = start + n * (CONT + CONT_SPACE)
-        rect("Cont", cx, y - CONT / 2, cx + CONT, y + CONT / 2)
-    rect("Metal1", start - 0.05, y - toward * (BAR / 2 + 0.04), start + span + 0.05, y + toward * (BAR / 2 + 0.02))
-
-
-# draw the two rows, one unit at a time
-for i, kind in enumerate(kinds):
-    x = unit_x[i]
-    place(nmos.cell, x, 0)
-    place(pmos.cell, x, yp)
-    d1, d2 = x + nmos.strips[1][0], x + nmos.strips[1][1]
-
-    # sources to the rails
-    for s1, s2 in (nmos.strips[0], nmos.strips[2]):
-        rect("Metal1", x + s1, vss_top, x + s2, 0)
-        rect("Metal1", x + s1, yt, x + s2, vdd_bottom)
-
-    # gates
-    gate_bar(i, gate_n, 1)
-    gate_bar(i, gate_p, -1)
-    if kind != "dummy":
-        stack(drain(i), gate_n, 0, 1)
-        stack(drain(i), gate_p, 0, 1)
-
-    # drains
-    if kind == "stage2":
-        rect("Metal1", d1, wn, d2, out2_bottom)
-        rect("Metal1", d1, out2_top, d2, yp)
-    elif kind == "dummy":
-        # tie gate and drain to the source rail
-        rect("Metal1", d1, vss_top, d2, 0)
-        rect("Metal1", d1, yt, d2, vdd_bottom)
+# draw the two rows; stage 2 drains on OUT2, the load's on LOAD below
+rows.draw(to_output={"stage2"}, gate_vias={"stage2", "load"})
 
 # join the load drains to LOAD on Metal2, each through its own via
 load_n = wn + LOAD_PAD
@@ -356,14 +192,6 @@ def jumper(x_riser, x_plate):
     rect("Metal5", x_plate - 0.31, jump_y, x_plate + 0.31, plate_bottom + 0.5)
 
 
-def top_via2(x, y):
-    """TopVia2 with its TopMetal1 and TopMetal2 pads."""
-    half = TOPVIA2 / 2 + TV2_ENCLOSURE
-    rect("TopMetal1", x - half, y - half, x + half, y + half)
-    rect("TopVia2", x - TOPVIA2 / 2, y - TOPVIA2 / 2, x + TOPVIA2 / 2, y + TOPVIA2 / 2)
-    rect("TopMetal2", x - TM2_WIDTH / 2, y - TM2_WIDTH / 2, x + TM2_WIDTH / 2, y + TM2_WIDTH / 2)
-
-
 # raise X at the row ends from the gate wire, and jump to the bottom plates outside the row
 for x, out in ((x0 - 1.6, -1), (x_end + 1.6, 1)):
     stack(x, gate_n, 1, 2)
@@ -446,10 +274,17 @@ label("VBPL", "Metal2", vbpl_x, array_top - 0.5)
 label("VBNL", "Metal2", vbnl_x, array_top - 0.5)
 label("VBP", "Metal2", vbp_x, array_top - 0.5)
 
-# move the origin to the lower left corner and write the GDS
-box = top.bbox()
-top.transform(pya.Trans(-box.left, -box.bottom))
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-size = top.dbbox()
-print(f"layout: wrote {OUTPUT}, {size.width():.1f} x {size.height():.1f} um")
+# feed both rails at both ends from supply pads beside R_FC and R_F2
+# The capacitor array covers the VDD rail, so VDD turns down to a pad below the array. VSS runs
+# out on Metal2 alone, over R_FC's and R_F2's Metal1 heads.
+vdd_pad_y = vss_top + 5.6
+for pad_x, rail_end in ((fc_x - 1.7 - PAD / 2, x0 - SIDE), (f2_x + R_F2_LENGTH + 0.43 + 1.57 + PAD / 2, x_end + SIDE)):
+    outer = pad_x - PAD / 2 if pad_x < rail_end else pad_x + PAD / 2
+    rect("Metal2", outer, vss_bottom, rail_end, vss_top)
+    canvas.pad(pad_x, tap_y, PAD, 0, 5)
+    for metal in ("Metal1", "Metal2"):
+        rect(metal, outer, vdd_bottom, rail_end, vdd_top)
+        rect(metal, pad_x - PAD / 2, vdd_pad_y, pad_x + PAD / 2, vdd_top)
+    canvas.pad(pad_x, vdd_pad_y, PAD, 0, 5)
+
+canvas.write(OUTPUT)

@@ -22,7 +22,7 @@ DRIVERS = {
     "load": (
         ".include {root}/cells/robdrv.sp\n"
         "xdut vdd 0 in out vdd robdrv\n",
-        "xdut.xgmref",
+        "xdut.vbp",
     ),
     "noload": (
         "xinput vdd 0 in x x vbp robdrv_input\n"
@@ -30,7 +30,7 @@ DRIVERS = {
         "xfollower vdd 0 out2 out vbn vdd 0 robdrv_follower\n"
         "xbias vdd 0 vbn 0 robdrv_bias\n"
         "xgmref vdd 0 vbp vbpl vbnl vdd 0 robdrv_gmref\n",
-        "xgmref",
+        "vbp",
     ),
 }
 
@@ -111,11 +111,11 @@ def compile_model(folder):
 def _deck(title, header, netlist, driver, control, **fields):
     if not header:
         raise ValueError(f"{title}: no corner header, the deck would have no models, temperature or supply")
-    circuit, gmref = DRIVERS[driver]
+    circuit, vbp = DRIVERS[driver]
     lines = [f"* {title}", f".include {header}"]
     lines += [f".include {netlist}"] if netlist else []
-    lines += [".option method=gear reltol=1e-4", circuit.format(root=spicerun.ROOT), BENCH]
-    return "\n".join(lines) + control.format(check=reference.check_lines(gmref), **fields)
+    lines += [".option method=gear reltol=1e-4", circuit.format(root=spicerun.ROOT), reference.sense_line(vbp), BENCH]
+    return "\n".join(lines) + control.format(check=reference.check_lines(), **fields)
 
 
 def output_pole(folder, header, netlist=None, driver="load"):
@@ -161,10 +161,10 @@ def model_twotone(folder, header, parameters, osdi, target=levelsearch.TARGET):
 
 def transistor_twotone(folder, header, netlist=None, driver="load", target=levelsearch.TARGET):
     """Level search of the transistors at target per tone."""
-    circuit, gmref = DRIVERS[driver]
-    text = circuit.format(root=spicerun.ROOT) + BENCH + levelsearch.tone_sources("src")
+    circuit, vbp = DRIVERS[driver]
+    text = circuit.format(root=spicerun.ROOT) + reference.sense_line(vbp) + "\n" + BENCH + levelsearch.tone_sources("src")
     return levelsearch.run(folder, f"robdrv {driver} two-tone", text, "out", header, netlist,
-                           prelude=reference.check_lines(gmref), target=target)
+                           prelude=reference.check_lines(), target=target)
 
 
 def model_gain(folder, header, parameters, osdi):

@@ -9,14 +9,14 @@ from robdrv import reference, spiceout, wake
 
 # the last stretch of each window whose means are its final values
 FINAL_WINDOW = 0.3e-6
-# bands of the wake's terms printed apart: the reference within 2%, VBP within
+# bands of the wake's terms printed apart: the unit current within 2%, VBP within
 # 2 mV (about 2% of the unit current)
 REFERENCE_SHARE = 0.02
 VBP_BAND = 2e-3
 
 
 # the waveforms that both mode benches write
-VECTORS = ("supply_current", "v(out)", "v(en)", "iref", "vbp")
+VECTORS = ("supply_current", "v(out)", "v(en)", "unit", "vbp")
 
 
 def read(name, vectors=VECTORS):
@@ -52,11 +52,11 @@ def wake_terms(time, vectors, edge, stop):
     the reference's restart and final current, and VBP's settling."""
     settled = wake.wake_time(time, vectors["supply_current"], vectors["v(out)"], edge=edge, window_end=stop,
                              final_window=FINAL_WINDOW)
-    current = vectors["iref"]
+    current = vectors["unit"]
     final_reference = window(time, current, stop).mean()
     if not final_reference * 1e6 >= reference.MINIMUM_UA:
-        raise ValueError(f"the reference carries {final_reference * 1e6:.3g} uA after the wake at {edge:.9g} s, "
-                         f"below 80% of its lowest design value")
+        raise ValueError(f"the replica unit carries {final_reference * 1e6:.3g} uA after the wake at {edge:.9g} s, "
+                         f"below 80% of the unit current's lowest design value")
     restart, final_reference = wake.level_time(time, current, edge=edge, window_end=stop,
                                                band=REFERENCE_SHARE * final_reference,
                                                final_window=FINAL_WINDOW)

@@ -231,7 +231,7 @@ def main():
     lines = table_rows(rows, table, pending)
     benefit = load_benefit(table)
     core_a2 = dict(core["core_a2"])
-    printed_names = ["iref_ua", "unit_ua", "load_nmos_ua", "load_pmos_ua", "vbpl_v", "vbnl_v",
+    printed_names = ["unit_ua", "load_nmos_ua", "load_pmos_ua", "vbpl_v", "vbnl_v",
                      "load_pmos_margin_v", "load_nmos_margin_v", "a2"]
     printed = {corner: bench_figures(build / "robdrv", "ac", corner, printed_names) for corner in CORNERS}
     model_names = ["a1", "f_out_mhz", "a3", "a5", "f_nl_mhz", "imd3_model_dbc", "imd3_transistor_dbc",
@@ -239,18 +239,18 @@ def main():
     model = {corner: bench_figures(build / "robdrv", "model", corner, model_names) for corner in CORNERS}
 
     mode_names = ["restart_us", "vbp_settle_us", "wake_supply_us", "wake_output_us", "wake_tone_us",
-                  "leak_follower_ua", "leak_bias_ua", "leak_input_ua", "leak_enable_ua", "leak_gmref_ua",
-                  "leak_rest_ua"]
+                  "leak_input_ua", "leak_core_ua", "leak_follower_ua", "leak_bias_ua", "leak_gmref_ua",
+                  "leak_enable_ua"]
     mode = {corner: bench_figures(build / "robdrv", "powerdown", corner, mode_names) for corner in CORNERS}
-    mode_words = {"restart_us": "reference restart (us)", "vbp_settle_us": "VBP within 2 mV (us)",
+    mode_words = {"restart_us": "unit current within 2% (us)", "vbp_settle_us": "VBP within 2 mV (us)",
                   "wake_supply_us": "supply current within 2% (us)", "wake_output_us": "OUT's mean within 10 mV (us)",
                   "wake_tone_us": "tone within 1% (us)", "leak_follower_ua": "follower's leakage, EN low (uA)",
                   "leak_bias_ua": "bias block's leakage, EN low (uA)", "leak_input_ua": "input stage's leakage, EN low (uA)",
                   "leak_enable_ua": "enable buffer's leakage, EN low (uA)",
                   "leak_gmref_ua": "reference's leakage, EN low (uA)",
-                  "leak_rest_ua": "the rest, the core and VBP's pull-up (uA)"}
+                  "leak_core_ua": "core's leakage, EN low (uA)"}
 
-    words = {"iref_ua": "reference current (uA)", "unit_ua": "unit current (uA)",
+    words = {"unit_ua": "unit current (uA)",
              "load_nmos_ua": "active load's NMOS current (uA)", "load_pmos_ua": "active load's PMOS current (uA)",
              "vbpl_v": "VBPL (V)", "vbnl_v": "VBNL (V)",
              "load_pmos_margin_v": "load PMOS V_DS - V_DSsat (V)",

@@ -47,9 +47,24 @@ def test_unit_instances_are_distinct():
 
 
 def test_reference_threshold_is_one_value():
-    # every bench that starts from the DC point fails below the same reference current
+    # every bench that starts from the DC point fails below the same unit current
     limits = set()
     for path in sorted((ROOT / "benches").glob("*.sp")):
-        limits.update(re.findall(r"^if iref\w*_ua < ([0-9.]+)$", path.read_text(), re.MULTILINE))
+        limits.update(re.findall(r"^if unit\w*_ua < ([0-9.]+)$", path.read_text(), re.MULTILINE))
     assert limits == {f"{reference.MINIMUM_UA}"}
-    assert reference.MINIMUM_UA == pytest.approx(0.8 * reference.LOWEST_DESIGN_UA, abs=0.01)
+    assert reference.MINIMUM_UA == pytest.approx(0.8 * reference.LOWEST_DESIGN_UA, rel=1e-3)
+
+
+def test_wired_blocks_match_the_top_level():
+    # the benches that read each block's current wire the blocks as the top level does
+    top = [line.split() for line in (CELLS / "robdrv.sp").read_text().splitlines() if line.lower().startswith("x")]
+    bench = (ROOT / "benches" / "wired.sp").read_text().splitlines()
+    wired = {fields[-1]: fields for fields in (line.split() for line in bench) if fields and fields[-1] in OWN
+             and fields[0].lower().startswith("x") and fields[-1] != "robdrv_unit"}
+    names = {"VDD": None, "VSS": "0", "IN": "in", "OUT": "out", "EN": "en"}
+    assert sorted(wired) == sorted(fields[-1] for fields in top)
+    for fields in top:
+        ours = wired[fields[-1]]
+        assert ours[1] == f"vdd{ours[0][1:]}" and ours[2] == "0"
+        for net, bench_net in zip(fields[3:-1], ours[3:-1]):
+            assert bench_net == (names.get(net) or net.lower()), (fields, ours)

@@ -11,15 +11,15 @@ TIME = np.arange(0, 7.3e-6 + STEP / 2, STEP)
 RISE, FALL = 2.5e-6, 6e-6
 
 
-def waveforms(reference_ua=8.35):
+def waveforms(reference_ua=82.3):
     on = (TIME >= RISE) & (TIME < FALL)
     settle = 1 - np.exp(-np.clip(TIME - RISE, 0, None) / 0.2e-6)
     current = np.where(on, 10e-3 * settle, 0.3e-6)
     output = np.where(on, 0.6 * settle + 0.05 * settle * np.sin(2 * np.pi * FREQUENCY * TIME), 0.1e-3)
     enable = np.where(on, 1.2, 0.0)
-    iref = np.where(on, reference_ua * 1e-6 * settle, 0.0)
+    unit = np.where(on, reference_ua * 1e-6 * settle, 0.0)
     vbp = np.where(on, 1.2 - 0.6 * settle, 1.2)
-    return {"supply_current": current, "v(out)": output, "v(en)": enable, "iref": iref, "vbp": vbp}
+    return {"supply_current": current, "v(out)": output, "v(en)": enable, "unit": unit, "vbp": vbp}
 
 
 def write(folder, vectors):
@@ -36,7 +36,7 @@ def test_edges_and_levels(tmp_path, monkeypatch):
     current, output = modes.power_down(time, vectors, rise - STEP)
     assert current == pytest.approx(0.3e-6) and output == pytest.approx(0.1e-3)
     settled, restart, final, vbp = modes.wake_terms(time, vectors, rise, fall)
-    assert final == pytest.approx(8.35e-6, rel=1e-3)
+    assert final == pytest.approx(82.3e-6, rel=1e-3)
     assert 0.2e-6 * np.log(50) < restart < 0.2e-6 * np.log(50) + 4e-9
     assert settled.wake >= restart and vbp > 0
 
