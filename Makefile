@@ -81,7 +81,7 @@ layout:
 antenna: layout
 	python3 scripts/antenna.py $(LEAVES) robdrv
 
-# picture of the drawn core for the documents
+# pictures of the whole driver and the drawn core for the documents
 layout-png: layout
 	$(KLAYOUT) layout/png.py
 
@@ -145,6 +145,11 @@ results: setup
 	@test -n "$(RUN)" || { echo "make results: name the run, as in RUN=\"the CI run of revision abc1234\""; exit 1; }
 	$(PYTHON) scripts/results_tables.py --run "$(RUN)"
 
-# the datasheet's plots: gain at the four corners, the sweet spot, the core
-datasheet: sweetspot layout-png
-	$(PYTHON) scripts/datasheet_plots.py --core build/extracted/robdrv_core.spice
+# the whole driver's extraction with its wire resistance, as signoff/robdrv_top.toml simulates it
+.PHONY: extracted-driver
+extracted-driver: layout
+	signoff extract signoff/robdrv_top.toml robdrv
+
+# the datasheet's plots: gain at the five corners on the whole extracted driver, and the layout pictures
+datasheet: layout-png extracted-driver
+	$(PYTHON) scripts/datasheet_plots.py --netlist build/extracted/robdrv.spice

@@ -2,6 +2,7 @@
 """robdrv two-tone IMD3 at 100 mV per tone."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,25 +29,32 @@ echo "unit_current = $&unit_current"
 echo "unit_gm = $&unit_gm"
 """
 
-GATES = {"stage2": "v(xdut.x)", "load": "v(xdut.xcore.gl)"}
+
+
+def gate_probes(netlist):
+    """Stage 2's and the load's gate nets, GL inside the core or in the whole driver's flat extraction."""
+    flat = netlist and re.search(r"^\.subckt robdrv\s", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE)
+    return {"stage2": "v(xdut.x)", "load": "v(xdut.xcore_gl)" if flat else "v(xdut.xcore.gl)"}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/twotone"))
     header = spicerun.signoff_header()
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    gates = gate_probes(netlist)
     circuit = CIRCUIT.format(root=spicerun.ROOT, sources=levelsearch.tone_sources("src"), sense=reference.sense_line("xdut.vbp"))
 
     # search the level and measure
     print(f"twotone: level search in {folder}", flush=True)
     result = levelsearch.run(
-        folder, "robdrv two-tone", circuit, "out", header, os.environ.get("SIGNOFF_NETLIST"),
-        prelude=reference.check_lines() + "\n" + UNIT, probes=list(GATES.values()))
+        folder, "robdrv two-tone", circuit, "out", header, netlist,
+        prelude=reference.check_lines() + "\n" + UNIT, probes=list(gates.values()))
 
     # gate swings against the pair overdrive
     overdrive = gateswing.pair_overdrive(result.figures["unit_current"], result.figures["unit_gm"])
     time, vectors = read_wrdata(result.data)
     swings = {}
-    for name, vector in GATES.items():
+    for name, vector in gates.items():
         if vector not in vectors:
             raise SpiceOutputError(f"{result.data}: no vector '{vector}'")
         swings[name] = gateswing.peak_swing(time, vectors[vector], levelsearch.SETTLE, time[-1])

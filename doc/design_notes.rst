@@ -740,6 +740,146 @@ VBP's power-down pull-up left out
    CI run of revision 7c52630 reads 274 uA against 10 there (core
    extracted).
 
+Every block drawn
+-----------------
+
+Each leaf block is drawn by a short KLayout script under ``layout/`` on the
+kit's PCells, placed one at a time, with the helpers of ``layout/draw.py``
+(rectangles, cut arrays, via stacks, supply pads, contacted gate bars and the
+unit rows that the input stage and the core share). ``make layout`` writes
+every GDS under ``build/layout/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - block
+     - size (um)
+     - how it is drawn
+   * - robdrv_input
+     - 180.8 x 143.6
+     - the 28 units in one NMOS and one PMOS row with a dummy at each end,
+       as in the core, and C_IN's six 58 um plates above them. The top
+       plates on G1 and G1P are joined to their gate risers through
+       TopMetal2 only (antenna, see the failure below).
+   * - robdrv_core
+     - 138.0 x 120.8
+     - unchanged but for a supply pad at each end of both rails, beside
+       R_FC and R_F2.
+   * - robdrv_follower
+     - 101.5 x 50.4
+     - C_C2 on the left. The sink is four rows of 40 fingers with a VSS
+       rail of 5 um in Metal1 to Metal3 between each pair, MSF above them
+       under the VDD rail, and R_G along the top edge.
+   * - robdrv_gmref
+     - 184.0 x 55.5
+     - M1 in the centre of one NMOS row of 17 units (M2 and M5 alternating
+       as eight units each, a dummy at each end), the PMOS mirror and M6 in
+       one row with dummies above it, the switches, start-up and load bias
+       apart, and the three plates over the devices.
+   * - robdrv_bias
+     - 176.1 x 72.6
+     - the diode and VBN's pull-down on the bottom edge, which faces the
+       follower's sink, the reference switch above them, R_REF upright
+       beside them and the two 70 um plates on the right.
+   * - robdrv_enable
+     - 19.7 x 22.0
+     - the two inverters, NMOS below and PMOS above.
+
+Each leaf has its own configuration of kind analog (``signoff/robdrv_*.toml``)
+with the three corners of ``signoff/blocks.corners.toml``, DRC, LVS and one
+row on that block, with the drawn blocks that its bench needs around it. The
+rows share the gain budget: the driver's 12 dB is 3.98 V/V, so with the core's
+A2 of at least 3.5 (core_a2) the input stage holds A1 at 1.58 V/V or more
+(input_a1) and the follower 0.72 or more (follower_gain). The follower's own
+ceiling is gm / (gm + gmb + gds), about 0.83 with MSF's body on VSS, less 5%
+for the C_C2 divider, and its schematic reads 0.762 to 0.769, so 0.8 was out
+of reach and the split was moved to the input stage, whose schematic reads
+1.83 at ss_cold. The reference holds one unit PMOS on VBP at 45 to 130 uA
+(unit_current), the bias the follower's sink current at 2 mA or more
+(sink_current), and the enable buffer its EN threshold at 0.3 to 0.7 of VDD
+(en_threshold).
+
+``layout/robdrv.py`` assembles the driver. The input stage, the core and the
+follower sit left to right along the signal path, level with X and OUT2. The
+reference sits over the core, the bias over the follower and the enable buffer
+left of the reference. X joins stage 1's drains, R_BIG's far end and the
+core's input on Metal3, and R_F2's far end returns to X on Metal4 under the
+core. LOAD and R_FC's far end join OUT2 over Metal5. The bias and enable nets
+run on Metal3 trunks in a channel between the two rows, reached on Metal2 from
+the lower row and on Metal4 from the upper one. Every leaf has a 4 um
+TopMetal1 supply pad at each end of each rail. The assembly lands TopVia2 on
+every pad and runs a TopMetal2 strap from each VSS pad down to a 30 um bus
+below the driver and from each VDD pad up to one above it, with the VDD and
+VSS labels at the buses' centres. It checks that no strap meets another net's
+strap or a leaf's own TopMetal2, and writes ``lef/robdrv.lef``, each pin on its
+own metal and every other shape under an obstruction.
+
+The driver's configuration, ``signoff/robdrv.toml``, gives every leaf its
+layout with ``parasitics = "c"`` and keeps the top level as the schematic that
+the decks include. Every locked row is then judged with every block
+extracted, and the stability, biasloops and loadbenefit benches still wire
+the leaves themselves to open their loops. The whole drawn driver is signed
+off by ``signoff/robdrv_top.toml``: DRC, LVS and the LEF of the assembly, its
+extraction with wire resistance (``parasitics = "rc"``), and gain, the upper
+band edge, IMD3 and the bias currents of each block at tt, ss_cold and
+ff_cold.
+
+An extracted block names its devices X0, X1 and so on, so the benches no
+longer read devices by their schematic names. Every bench that starts from
+the DC point reads the unit current from a replica outside the driver (a
+unit's NMOS and PMOS on VBP, supplied through a controlled copy of VDD) and
+fails below 37.1 uA, 80% of the lowest design value of 46.4 uA. The supply and
+powerdown benches wire the blocks as the top level does, each through its own
+ammeter (``benches/wired.sp``), and read each block's current there. The
+biasloops bench finds its two loop breaks in the extracted reference by model
+and nets, and the currents bench of the whole driver finds the reference's
+M1, the unit PMOS of each stage and the sink by their nets.
+
+Drops between blocks (DR21)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The currents bench runs the operating point twice on the whole driver's
+extraction: as extracted, and with every piece of each net joined back into
+one node, which removes the wire resistance and leaves the capacitance. The
+first assembly, with 10 um buses and the pins' labels at the buses' ends, read
+at ff_cold (``signoff sim`` on the working tree, not kept):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - current
+     - change, first cut
+     - after the fixes
+   * - reference (M1)
+     - -0.92%
+     - +0.26%
+   * - stage 1 unit
+     - -1.24%
+     - +0.50%
+   * - stage 2 unit
+     - -2.16%
+     - -0.35%
+   * - follower sink
+     - -1.85%
+     - -0.81%
+
+Shorting one net's wire resistance at a time on that extraction located the
+drops. The pieces between M5's sources and their switches cost the units
+1.2%, because M5 carries 80 uA over that wiring and M1 only 8 uA over its own.
+The wiring from R_S's heads added about 95 ohm to its 10.9 kohm and cost the
+reference 1.1%. The follower's sink sources sat 0.75 mV above the bias diode's
+source, which cost the sink 1 to 1.6%. The fixes, in the same order: M1 now
+shares M5's sources and switches, eleven copies in all at the same current
+each, so their wiring drop is common to the mirror. R_S is joined through
+1 um risers and two cuts a level. The bias block's VSS pad over the follower
+returns through its own strap to a stack on the follower's VSS rail between
+the sink rows, so VBN's diode and the sink share one rail. The buses are 30 um
+wide with the pins in their middle. The right-hand column is from the same
+bench on the working tree after the fixes and the VBN changes below (not
+kept); the datasheet gives the figures at all three corners from a named run.
+
 Failures while building
 -----------------------
 
@@ -971,3 +1111,80 @@ Follower bandwidth at ss_hot
    ss_cold. The bandwidths and the output level are from a scratch run of the
    first cut that was not kept; not reproduced. OUT sits at 0.45 V at ss_cold
    in the startup bench of the current driver.
+
+Input stage's plates over their gates' antenna ratio
+   C_IN's top plates are TopMetal1 on the stage 1 gates, 240 times G1's gate
+   area and 218 times G1P's against the kit's ratio of 200 (Ant.b), joined
+   in TopMetal1 by the first input layout. A kit antenna diode on each gate
+   net passed the antenna deck, but Magic's resistance extraction then
+   stopped with a segmentation fault on the whole driver (exit -11; the
+   input stage alone failed the same way and passed without the diodes).
+   The diodes are gone, and each plate group is joined to its gate riser in
+   TopMetal2 only, so the plates are not on the gates while TopMetal1 is
+   etched. The antenna deck passes on every block and on the whole driver.
+
+OUT2 joint beside R_F2's head
+   The first assembly dropped OUT2 from the Metal3 wire at 91.8 um in the
+   core's coordinates, where neither the OUT2 strip nor R_F2's head has
+   Metal1, and LVS split OUT2 in two (the follower's C_C2 bottom plate on a
+   net of its own). The drop is now at the head's centre, 92.42 um.
+
+Bias block's well tap and R_REF's head
+   The bias block's first DRC run found its VDD tap 0.04 um inside the
+   NWell's edge against 0.24 (NW.e) and the Via1 on R_REF's upper head
+   0.08 um off the head (V1.c1). The tap now stops 0.2 um earlier, and the
+   head's via is placed from the PCell's head position, 0.28 um past the
+   body.
+
+An antenna diode beside the PMOS well
+   The first G1 antenna diode sat 0.03 um from the input stage's PMOS well
+   against 0.31 um (NW.d). It moved 1.5 um right before the diodes were
+   removed for the reason above.
+
+Via2 beside a single cut
+   R_S's new via arrays met the single Via2 that the reference script
+   already placed at the SRC track and at R_S's switch, 0.2 um apart
+   against 0.22 (V2.b). The single cuts are gone where an array now lands.
+
+Follower current read from a replica
+   The first change away from device names read the follower's current from
+   one sink finger outside the driver on VBN. Planted once, the quarter-sink
+   fault then read 4.31 mA at tt and passed its row, because the replica sees
+   VBN and not the sink's finger count. The follower_current row now reads
+   the follower's supply current through its own ammeter in the supply bench,
+   and the same fault reads 1.08 mA (``signoff sim`` at tt on a patched copy
+   of the working tree, not kept).
+
+A strap that the extraction did not see
+   Metal3 and Metal4 added over the reference's 1.2 um Metal2 track under
+   M5's sources changed no current in the bias-current bench to five digits
+   at ff_cold, and the track's resistors in Magic's netlist kept their
+   values (0.89 to 2.77 ohm between its nodes, as for Metal2 alone). The
+   drop there was removed instead by putting M1 on the same sources.
+
+Unit cell listed in the command benches
+   The command benches listed robdrv_unit among their cells. With every
+   other block drawn, signoff refused them because the unit has no layout of
+   its own (it is drawn inside the input stage and the core). The benches
+   now list the drawn blocks only, and the replica units are written with the
+   kit's devices.
+
+Upper band edge under 1 GHz with wire resistance
+   The first whole-driver extraction with resistance gave an upper band edge
+   of 831 to 934 MHz over the five corners (``make datasheet`` on the working
+   tree, not kept), against 1543 MHz at tt with each block's capacitance-only
+   extraction. Shorting one net's wire resistance at a time found VBN: its
+   15 pF of decoupling in the bias block sat about 130 ohm from the sink's
+   gates, through single cuts along the channel, the bias block's plate stack
+   and the follower's gate feed, so OUT's coupling through the sink's C_gd was
+   no longer held (a 15 pF capacitor added at the sink's gates in that netlist
+   restored 1.26 GHz at tt). VBN now runs 1.5 um wide on cut arrays, the
+   bias block's plates are reached on arrays, and each sink gate bar is
+   strapped in Metal2 over a row of cuts and joined to a 1 um riser on arrays.
+   That leaves about 40 ohm, and the edge reads 1042 to 1206 MHz. X was
+   widened as well: R_F2's far end leaves its head on a column of cuts into
+   1.4 um of Metal4, and the X wire is 1.5 um. Most of the 40 ohm that remains
+   is how Magic models each 40-finger sink row: every finger shares one gate
+   node behind 101 to 155 ohm, about one finger's poly, where forty fingers
+   in parallel have nearer 1 ohm. The figures in this note are from AC runs
+   of the extracted netlist on the working tree, not kept.

@@ -20,6 +20,8 @@ BUS = 30.0  # TopMetal2 supply buses below and above the driver
 BUS_GAP = 4.0
 TRACK = 1.6  # pitch of the Metal3 trunks in the channel between the rows
 TRUNK = 0.6
+# VBN's decoupling is in the bias block and the sink it holds is in the follower, so VBN runs wide
+WIDE = {"VBN": 1.5}
 VERTICAL = 0.5
 STUB = 3.0  # pin stubs past the blocks' edges
 TM2_SPACE = 2.0
@@ -39,13 +41,16 @@ ROW_A = ["robdrv_input", "robdrv_core", "robdrv_follower"]
 # X and OUT2 leave the core midway between its left and right supply pads.
 CORE_SIGNAL_Y = 6.68
 CORE_OUT2_DROP = 92.42  # the centre of R_F2's OUT2 head, right of the X riser
-CORE_XF_DROP_Y = 12.3  # on R_F2's XF head, above the VSS feed
+CORE_XF_HEAD = (5.3, 14.4)  # R_F2's XF head on Metal1, above the VSS feed on Metal2
+CORE_XF_DROP_Y = 7.6  # Metal3 and Metal4 on the head from here up, above the OUT2 wire
 CORE_DETOUR_Y = -2.5  # XF returns to X on Metal4 under the core
 CORE_DETOUR_X = 32.0  # where it meets X, left of the core's supply pads
+X_WIDTH, DETOUR = 1.5, 1.4
 
-# A point on the drawn follower's VSS rail between its sink rows, clear of its metals above Metal3.
-# The bias block's VSS returns there, so VBN's diode and the sink that mirrors it share one rail (DR21).
-FOLLOWER_SINK_RAIL = (89.0, 26.69)
+# A point on the drawn follower's upper VSS rail, between its sink rows, clear of its metals above
+# Metal3. The bias block's VSS returns there, so VBN's diode and the sink that mirrors it share one
+# rail (DR21).
+FOLLOWER_SINK_RAIL_X = 89.0
 
 canvas = Canvas("robdrv")
 layout, top = canvas.layout, canvas.top
@@ -148,32 +153,55 @@ input_stage.place(-GAP - input_stage.width, signal_y - input_stage.ports["X"][0]
 follower.place(core.right + GAP, signal_y - follower.ports["OUT2"][0][2])
 
 # place the reference over the core, the bias over the follower's VBN and the enable buffer left of the reference
-trunk_y = {net: max(leaf.top for leaf in (input_stage, core, follower)) + 2.0 + TRACK * (n + 0.5) for n, net in enumerate(CHANNEL)}
+trunk_y, y = {}, max(leaf.top for leaf in (input_stage, core, follower)) + 2.0
+for net in CHANNEL:
+    pitch = max(TRACK, WIDE.get(net, TRUNK) + 1.0)
+    trunk_y[net] = y + pitch / 2
+    y += pitch
 row_b = max(trunk_y.values()) + 3.0
 core_bias = sum(core.port(net)[1] for net in ("VBPL", "VBNL", "VBP")) / 3
 gmref_bias = sum(gmref.ports[net][0][1] for net in ("VBPL", "VBNL", "VBP")) / 3
 gmref.place(core_bias - gmref_bias, row_b)
 bias_return = min(x for net, x, _ in bias.pads if net == "VSS")
-bias.place(follower.x + FOLLOWER_SINK_RAIL[0] - bias_return, row_b)
+bias.place(follower.x + FOLLOWER_SINK_RAIL_X - bias_return, row_b)
 if bias.x < gmref.right + GAP:
     stop("the bias block cannot sit over the follower's sink rail without meeting the reference")
 enable.place(gmref.x - GAP - enable.width, row_b)
 
+def via_joint(x, y, low, high, size=None):
+    """Join METALS[low] to METALS[high] at (x, y): square pads of a given size on via arrays, or one cut a level."""
+    if size:
+        canvas.pad(x, y, size, low, high)
+    else:
+        stack(x, y, low, high)
+
+
 # join X: stage 1's drains, R_BIG's far end, the core's input and R_F2's far end
+# X sits inside R_F2's loop, so every ohm of its wiring adds to R_F2's 300 ohm: the wires are
+# wide and every joint is a via array.
 _, x_end_x, x_end_y = input_stage.port("X")
-metal_wire("Metal3", x_end_x, signal_y, core.x + core.port("X")[1], signal_y, 0.5)
+metal_wire("Metal3", x_end_x, signal_y, core.x + core.port("X")[1], signal_y, X_WIDTH)
 _, xf_x, xf_y = input_stage.port("XF")
-joint = x_end_x + GAP / 2
-metal_wire("Metal3", xf_x, xf_y, joint, xf_y, 0.5)
-stack(joint, xf_y, 1, 2)
-metal_wire("Metal2", joint, xf_y, joint, signal_y, VERTICAL)
-stack(joint, signal_y, 1, 2)
+xf_joint = x_end_x + GAP / 2
+metal_wire("Metal3", xf_x, xf_y, xf_joint, xf_y, 0.5)
+via_joint(xf_joint, xf_y, 1, 2, 1.0)
+metal_wire("Metal2", xf_joint, xf_y, xf_joint, signal_y, 1.0)
+via_joint(xf_joint, signal_y, 1, 2, 1.0)
+
+# take R_F2's far end down its head on a column of cuts, and back to X on Metal4 under the core
 _, core_xf_x, _ = core.port("XF")
-stack(core_xf_x, CORE_XF_DROP_Y, 0, 3)
-detour = [(core_xf_x, CORE_XF_DROP_Y), (core_xf_x, CORE_DETOUR_Y), (CORE_DETOUR_X, CORE_DETOUR_Y), (CORE_DETOUR_X, signal_y)]
+head_bottom, head_top = CORE_XF_HEAD
+canvas.cuts("Via1", core_xf_x - 0.1, head_bottom, core_xf_x + 0.1, head_top, 0.19, 0.22)
+drop = (core_xf_x - 0.2, core_xf_x + DETOUR - 0.2)
+rect("Metal2", drop[0], head_bottom - 0.1, drop[1], head_top + 0.1)
+drop_x = sum(drop) / 2
+for metal, via in (("Metal3", "Via2"), ("Metal4", "Via3")):
+    rect(metal, drop[0], CORE_XF_DROP_Y, drop[1], head_top + 0.1)
+    canvas.vias(via, drop[0], CORE_XF_DROP_Y, drop[1], head_top + 0.1)
+detour = [(drop_x, head_top), (drop_x, CORE_DETOUR_Y), (CORE_DETOUR_X, CORE_DETOUR_Y), (CORE_DETOUR_X, signal_y)]
 for (x1, y1), (x2, y2) in zip(detour, detour[1:]):
-    metal_wire("Metal4", x1, y1, x2, y2, 0.6)
-stack(CORE_DETOUR_X, signal_y, 2, 3)
+    metal_wire("Metal4", x1, y1, x2, y2, DETOUR)
+via_joint(CORE_DETOUR_X, signal_y, 2, 3, X_WIDTH)
 
 # join OUT2: the core's output, the load's drains, R_FC's far end and the follower's input
 _, lf_x, lf_y = core.port("LF")
@@ -188,6 +216,7 @@ metal_wire("Metal3", CORE_OUT2_DROP, signal_y, follower.port("OUT2")[1], signal_
 # Ports on the lower row rise on Metal2, ports on the upper row fall on Metal4, so the two never meet.
 for net, names in CHANNEL.items():
     y = trunk_y[net]
+    width = WIDE.get(net)
     xs = []
     for name in names:
         leaf = leaves[name]
@@ -195,16 +224,16 @@ for net, names in CHANNEL.items():
         if metal != "Metal2":
             stop(f"{name}'s {net} should leave on Metal2, not {metal}")
         if name in ROW_A:
-            metal_wire("Metal2", x, port_y, x, y, VERTICAL)
-            stack(x, y, 1, 2)
+            metal_wire("Metal2", x, port_y, x, y, width or VERTICAL)
+            via_joint(x, y, 1, 2, width)
         else:
-            landing = row_b - 1.0
-            metal_wire("Metal2", x, port_y, x, landing, VERTICAL)
-            stack(x, landing, 1, 3)
-            metal_wire("Metal4", x, landing, x, y, VERTICAL)
-            stack(x, y, 2, 3)
+            landing = row_b - 1.0 - (width or 0) / 2
+            metal_wire("Metal2", x, port_y, x, landing, width or VERTICAL)
+            via_joint(x, landing, 1, 3, width)
+            metal_wire("Metal4", x, landing, x, y, width or VERTICAL)
+            via_joint(x, y, 2, 3, width)
         xs.append(x)
-    metal_wire("Metal3", min(xs), y, max(xs), y, TRUNK)
+    metal_wire("Metal3", min(xs), y, max(xs), y, width or TRUNK)
 
 # bring IN, OUT and EN out past the blocks' edges on Metal3, as wide as each port
 pins = {}
@@ -223,7 +252,7 @@ left = min(leaf.x for leaf in leaves.values()) - STUB - 1.0
 right = max(leaf.right for leaf in leaves.values()) + STUB + 1.0
 buses = {"VSS": (left, bottom, right, bottom + BUS), "VDD": (left, upper, right, upper + BUS)}
 straps = []
-sink_rail = (follower.x + FOLLOWER_SINK_RAIL[0], follower.y + FOLLOWER_SINK_RAIL[1])
+sink_rail = (follower.x + FOLLOWER_SINK_RAIL_X, max(y for _, _, y in follower.ports["VSS"]) + follower.y)
 canvas.pad(*sink_rail, PAD, 2, 6)
 for leaf in leaves.values():
     for net, x, y in leaf.pads:

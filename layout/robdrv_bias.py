@@ -23,7 +23,7 @@ NMOS_Y, PMOS_Y = 6.0, 14.0
 PULLDOWN_X, DIODE_X, SWITCH_X = 10.0, 12.2, 10.0
 ENB_X, VBN_X = 7.5, 21.5  # the ports on the bottom edge
 R_REF_X = 23.0
-TAB_X, TAB_Y = 26.0, 10.0  # where VBN climbs to the capacitors' top plates
+TAB_X, TAB_Y = 25.2, 10.0  # where VBN climbs to the capacitors' top plates
 CAP_X, CAP_Y, CAP_GAP = 28.0, 2.0, 1.8
 PAD = 4.0
 
@@ -52,7 +52,7 @@ for device, x in ((pulldown, PULLDOWN_X), (diode, DIODE_X)):
         else:
             stack(strip_x(device, x, strip), vbn_y, 0, 1)
 bus_left = strip_x(pulldown, PULLDOWN_X, 1) - 0.2
-rect("Metal2", bus_left, vbn_y - 0.2, TAB_X + 0.2, vbn_y + 0.2)
+rect("Metal2", bus_left, vbn_y - 0.4, TAB_X + 0.5, vbn_y + 0.4)
 
 # tie the diode's gate to its drains
 gate_x, gate_y = canvas.gate_bar(diode, DIODE_X, NMOS_Y, True)
@@ -79,7 +79,7 @@ rect("Metal2", ENB_X - 0.25, 0, ENB_X + 0.25, switch_gate[1] + 0.2)
 label("ENB", "Metal2", ENB_X, 0.2)
 
 # take VBN to the bottom edge
-rect("Metal2", VBN_X - 0.25, 0, VBN_X + 0.25, vbn_y)
+rect("Metal2", VBN_X - 0.5, 0, VBN_X + 0.5, vbn_y)
 label("VBN", "Metal2", VBN_X, 0.2)
 
 # place R_REF upright, VBN at its lower head and VREF at its upper head
@@ -101,9 +101,10 @@ rect("Metal5", CAP_X + CAP["w"], CAP_Y + 10, CAP_X + cap_pitch, CAP_Y + 30)
 rect("TopMetal1", CAP_X + CAP["w"] - 1, CAP_Y + 40, CAP_X + cap_pitch + 1, CAP_Y + 60)
 
 # reach the top plates from VBN on a Metal5 island beside the left plate
-rect("Metal2", TAB_X - 0.2, vbn_y - 0.2, TAB_X + 0.2, TAB_Y)
-stack(TAB_X, TAB_Y, 1, 5)
-rect("TopMetal1", TAB_X, TAB_Y - 0.82, CAP_X + 1, TAB_Y + 0.82)
+# The plates are VBN's decoupling for the follower's sink, so the way up is cut arrays, not single cuts.
+rect("Metal2", TAB_X - 0.5, vbn_y, TAB_X + 0.5, TAB_Y)
+canvas.pad(TAB_X, TAB_Y, 2.4, 1, 5)
+rect("TopMetal1", TAB_X, TAB_Y - 1.2, CAP_X + 1, TAB_Y + 1.2)
 
 # join the bottom plates to the VSS rail below them
 vss_middle = sum(VSS_RAIL) / 2

@@ -126,10 +126,20 @@ for row, y in enumerate(row_y):
 vbn_bars = [canvas.gate_bar(sink, ROW_X, row_y[0], False)[1]]
 vbn_bars.append(shared_bar(sink, ROW_X, *bar_1))
 vbn_bars.append(canvas.gate_bar(sink, ROW_X, row_y[3], True)[1])
+# VBN's decoupling sits in the bias block, so the sink's gates must reach it through little
+# resistance: every bar is strapped in Metal2 over a row of cuts, and each joins a 1 um riser
+# on cut arrays. On single cuts the gates sat about 100 ohm from the decoupling and the
+# whole driver's upper band edge fell from 1.2 to 0.96 GHz.
+bar_end = ROW_X + sink.gates[-1][1]
 for y in vbn_bars:
-    rect("Metal1", VBN_X - 0.15, y - 0.18, ROW_X + sink.gates[0][0], y + 0.18)
-    stack(VBN_X, y, 0, 3)
-rect("Metal4", VBN_X - 0.3, vbn_bars[0], VBN_X + 0.3, vbn_riser_top)
+    rect("Metal1", VBN_X - 0.4, y - 0.18, ROW_X + sink.gates[0][0], y + 0.18)
+    rect("Metal2", VBN_X - 0.4, y - 0.2, bar_end, y + 0.2)
+    cuts("Via1", VBN_X - 0.3, y - 0.1, bar_end - 0.1, y + 0.1, VIA, VIA_SPACE)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        rect(metal, VBN_X - 0.4, y - 0.4, VBN_X + 0.4, y + 0.4)
+    for via in ("Via2", "Via3"):
+        canvas.vias(via, VBN_X - 0.4, y - 0.4, VBN_X + 0.4, y + 0.4)
+rect("Metal4", VBN_X - 0.5, vbn_bars[0] - 0.4, VBN_X + 0.5, vbn_riser_top)
 
 # place xpdout beside row 4, its source into the lower rail and its drain under row 4's band
 pd_x = sink_end + PDOUT_GAP

@@ -19,9 +19,8 @@ from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from robdrv import spicerun  # noqa: E402
+from robdrv import reference, spicerun  # noqa: E402
 from robdrv.spiceout import SpiceOutputError, read_wrdata  # noqa: E402
-from crossings import cell_includes  # noqa: E402
 
 ROOT = spicerun.ROOT
 BAND_MHZ = (40, 1000)
@@ -33,23 +32,19 @@ PRINTING = threading.Lock()
 # band edges are taken over the same range as the CI figures.
 DECK = """* robdrv datasheet gain curve
 {header}
-{cells}
+.include {netlist}
 
 vdd vdd 0 {{vdd}}
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
 xdut vdd 0 in out vdd robdrv
 cload out 0 1p
+{sense}
 
 .control
-* check the reference current at the DC point
+* check the unit current at the DC point
 op
-let iref_ua = 1e6 * @n.xdut.xgmref.xm1.nsg13_lv_nmos[ids]
-echo "iref_ua = $&iref_ua"
-if iref_ua < 4.3
-  echo "reference current $&iref_ua uA is below 80% of its lowest design value"
-  quit 1
-end
+{check}
 
 * sweep the gain
 set wr_singlescale
@@ -100,16 +95,17 @@ def figures(frequency, gain_db):
     }
 
 
-def run_corner(name, folder, cells):
+def run_corner(name, folder, netlist):
     """Sweep one corner and return its curve and figures."""
     report(f"datasheet gain: {name} started in {folder}")
-    values = spicerun.run_deck(folder, DECK.format(header=header(name), cells=cells))
+    values = spicerun.run_deck(folder, DECK.format(header=header(name), netlist=netlist, sense=reference.sense_line("xdut.vbp"),
+                                                   check=reference.check_lines()))
     frequency, vectors = read_wrdata(folder / "gain.txt")
     gain_db = 20 * np.log10(abs(vectors["v(out)"] / vectors["v(in)"]))
     result = figures(frequency, gain_db)
     report(f"datasheet gain: {name} gain {result['gain_db']:.2f} dB at 500 MHz, "
            f"-3 dB edges {result['f_low_mhz']:.2f} and {result['f_high_mhz']:.0f} MHz, "
-           f"reference {values['iref_ua']:.2f} uA")
+           f"unit current {values['unit_ua']:.2f} uA")
     return frequency, gain_db, result
 
 
@@ -137,8 +133,8 @@ def plot(curves, corners, out):
     axes.set_ylabel("gain, v(OUT) / v(IN) (dB)")
     axes.grid(True, which="major", color="0.8", linewidth=0.5)
     axes.legend(loc="lower center", fontsize=8, ncol=2, framealpha=0.9)
-    axes.set_title("robdrv small-signal gain, extracted core (C only), ngspice", fontsize=10)
-    figure.text(0.01, 0.01, "make datasheet, outside CI, other blocks schematic, 50 ohm source, 1 pF load",
+    axes.set_title("robdrv small-signal gain, whole driver extracted with wire resistance, ngspice", fontsize=10)
+    figure.text(0.01, 0.01, "make datasheet, outside CI, 50 ohm source, 1 pF load",
                 fontsize=7, color="0.4")
     save_png(figure, out)
 
@@ -158,17 +154,16 @@ def save_png(figure, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--core", default="build/extracted/robdrv_core.spice",
-                        help="capacitance-only extraction of the core (make extracted-core)")
+    parser.add_argument("--netlist", default="build/extracted/robdrv.spice",
+                        help="the whole driver's extraction with wire resistance (make extracted-driver)")
     parser.add_argument("--out", default="doc/datasheet_gain.png")
     parser.add_argument("--workdir", default="build/datasheet")
     parser.add_argument("--jobs", type=int, default=3, help="corners run at once, at most 3")
     args = parser.parse_args()
-    core = Path(args.core).resolve()
-    if not core.is_file():
-        print(f"datasheet gain: FAIL, no extracted core netlist {core} (run make extracted-core)")
+    netlist = Path(args.netlist).resolve()
+    if not netlist.is_file():
+        print(f"datasheet gain: FAIL, no extracted driver netlist {netlist} (run make extracted-driver)")
         return 1
-    cells = "\n".join(cell_includes(core) + [f".include {ROOT / 'cells' / 'robdrv.sp'}"])
     corners = spicerun.corners()
 
     # sweep every corner, one ngspice thread each
@@ -176,7 +171,7 @@ def main():
     # so one run shows every corner that fails.
     jobs = max(1, min(args.jobs, 3))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_corner, name, Path(args.workdir) / name, cells) for name in corners}
+        futures = {name: pool.submit(run_corner, name, Path(args.workdir) / name, netlist) for name in corners}
     curves = {}
     failed = []
     for name, future in futures.items():
