@@ -1,7 +1,7 @@
 # robdrv build and checks
 
 PYTHON := .venv/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone twotone loadbenefit stability biasloops compression startup powerdown toggle model modelgain inputz psrr noise harmonics
 # make MORE_BENCHES="name ..." adds benches to the typical run
 BENCHES += $(MORE_BENCHES)
@@ -55,13 +55,29 @@ test: setup
 # measurement tests, then every configuration in signoff/ and the antenna rules
 check: test signoff antenna
 
+# The configurations run side by side, SIGNOFF_JOBS at a time, the driver's and the whole
+# drawn driver's first, since they take the longest. Each writes build/signoff-logs/NAME.log,
+# which is printed whole when it ends; a failed configuration fails the target.
+SIGNOFF_JOBS ?= 4
+SIGNOFF_FIRST := robdrv robdrv_top
+SIGNOFF_RUNS := $(addprefix signoff-,$(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST),$(notdir $(basename $(CONFIGS)))))
+
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: setup layout model
-	@for config in $(CONFIGS); do \
-		echo "signoff: $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs
+	@$(MAKE) --no-print-directory -j $(SIGNOFF_JOBS) $(SIGNOFF_RUNS)
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "signoff: signoff/$*.toml started, log in build/signoff-logs/$*.log"
+	@start=$$(date +%s); \
+	signoff run signoff/$*.toml > build/signoff-logs/$*.log 2>&1; \
+	status=$$?; \
+	cat build/signoff-logs/$*.log; \
+	echo "signoff: signoff/$*.toml finished in $$(($$(date +%s) - start)) s with exit status $$status"; \
+	exit $$status
 
 # behavioural model, compiled with OpenVAF
 model: build/model/robdrv.osdi
@@ -139,7 +155,7 @@ extracted-core: layout
 sweetspot: setup extracted-core
 	$(PYTHON) scripts/sweetspot.py --core build/extracted/robdrv_core.spice
 
-# the results tables of the README and the datasheet, from the last signoff run of both configurations
+# the results tables of the README and the datasheet, from the last signoff run of every configuration
 .PHONY: results
 results: setup
 	@test -n "$(RUN)" || { echo "make results: name the run, as in RUN=\"the CI run of revision abc1234\""; exit 1; }
