@@ -129,6 +129,17 @@ class Canvas:
         self.cuts("Cont", x1 + CONT_ENCLOSURE, centre - CONT / 2, x2 - CONT_ENCLOSURE, centre + CONT / 2, CONT, CONT_SPACE)
         return (x1 + x2) / 2, centre
 
+    def plate_bridges(self, x, y, slot, width, right, up, metals=("Metal5", "TopMetal1")):
+        """Metal5 and TopMetal1 joints from the capacitor slot at (x, y) to the slot on the right or above."""
+        half = width / 2
+        for metal, reach in (("Metal5", 0.8), ("TopMetal1", 1.58)):
+            if metal not in metals:
+                continue
+            if right:
+                self.rect(metal, x + slot - reach, y + slot / 2 - half, x + slot + reach, y + slot / 2 + half)
+            if up:
+                self.rect(metal, x + slot / 2 - half, y + slot - reach, x + slot / 2 + half, y + slot + reach)
+
     def pcell(self, name, **params):
         values = {key: f"{value:g}u" if key in ("w", "l") else str(value) for key, value in params.items()}
         cell = self.layout.create_cell(name, "SG13_dev", values)

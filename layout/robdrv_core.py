@@ -136,15 +136,7 @@ def slot(side, column, row):
 
 
 def bridges(x, y, right, up, metals=("Metal5", "TopMetal1")):
-    """Metal5 and TopMetal1 joints to the slot on the right or above."""
-    half = BRIDGE / 2
-    for metal, reach in (("Metal5", 0.8), ("TopMetal1", 1.58)):
-        if metal not in metals:
-            continue
-        if right:
-            rect(metal, x + SLOT - reach, y + SLOT / 2 - half, x + SLOT + reach, y + SLOT / 2 + half)
-        if up:
-            rect(metal, x + SLOT / 2 - half, y + SLOT - reach, x + SLOT / 2 + half, y + SLOT + reach)
+    canvas.plate_bridges(x, y, SLOT, BRIDGE, right, up, metals)
 
 
 # fill each side row by row from the centre outwards, and join the plates

@@ -125,16 +125,8 @@ def slot(column, row):
     return SLOT_X + column * SLOT, PLATE_Y - 0.9 + row * SLOT
 
 
-def bridges(x, y, right, up, metals):
-    """Metal5 and TopMetal1 joints to the slot on the right or above."""
-    half = BRIDGE / 2
-    for metal, reach in (("Metal5", 0.8), ("TopMetal1", 1.58)):
-        if metal not in metals:
-            continue
-        if right:
-            rect(metal, x + SLOT - reach, y + SLOT / 2 - half, x + SLOT + reach, y + SLOT / 2 + half)
-        if up:
-            rect(metal, x + SLOT / 2 - half, y + SLOT - reach, x + SLOT / 2 + half, y + SLOT + reach)
+def bridges(x, y, right, up, metals=("Metal5", "TopMetal1")):
+    canvas.plate_bridges(x, y, SLOT, BRIDGE, right, up, metals)
 
 
 # place C_IN's plates, bottom plates on IN joined in Metal5, top plates joined in TopMetal1 within each gate net
