@@ -7,7 +7,10 @@ BENCHES := ac tone twotone loadbenefit stability biasloops compression startup p
 BENCHES += $(MORE_BENCHES)
 TYPICAL := build/typical
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The kit's PCell library writes its preprocessed modules to the temporary folder under
+# fixed names, so every KLayout run gets a folder of its own: two at once, as in the faults
+# that make check builds side by side, otherwise delete each other's files.
+KLAYOUT := TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: all setup typical test check signoff layout antenna layout-png unit-sweep floor model
 

@@ -1188,3 +1188,19 @@ Upper band edge under 1 GHz with wire resistance
    node behind 101 to 155 ohm, about one finger's poly, where forty fingers
    in parallel have nearer 1 ohm. The figures in this note are from AC runs
    of the extracted netlist on the working tree, not kept.
+
+Toggle runs past signoff's time-out
+   With every block extracted, the toggle bench's 16.1 us of a 500 MHz tone
+   in 50 ps steps takes about an hour on one core and the powerdown bench's
+   7.3 us about 25 minutes, and signoff stops a run after 30 minutes unless
+   the bench sets ``minutes``. In the CI run of revision f800599 the five
+   toggle runs were stopped and the toggle rows went unmeasured. The two
+   benches now allow 120 and 60 minutes a run.
+
+A fault's build that lost its PCells
+   In the CI run of revision f800599 the quarter-sink fault's ``make layout``
+   stopped with "PCell nmos not found": the kit's PCell library writes its
+   preprocessed modules to the temporary folder under fixed names and deletes
+   them after loading, and another KLayout run, started at the same moment by
+   a fault of another configuration, had deleted them first. Every KLayout run
+   of the Makefile now has a temporary folder of its own.
