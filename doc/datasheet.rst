@@ -138,7 +138,7 @@ voltage over the voltage at the IN pin.
 Performance
 -----------
 
-Every figure of this section comes from one run of the two configurations,
+Every figure of this section comes from one run of the configurations,
 named in the first line below, and is judged by a row at every corner that
 the row names. Limits are the specification's, except rows marked "project
 row", which hold the project's own limit. Stretch rows print a figure and
@@ -159,57 +159,60 @@ What a radio designer asks for first
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every figure of this subsection is from the run named at the head of the
-Performance table, with the core's capacitance-only extraction and the other
-blocks as schematics.
+Performance table, with every block's capacitance-only extraction.
 
 *Input.* The impedance into IN at 500 MHz, with the 50 ohm source and 1 pF on
-OUT in place, is a resistance of 2.0 to 2.3 kohm in parallel with 1.21 to
-1.32 pF. The capacitance is C_IN in series with the input stage's gates
+OUT in place, is a resistance of 2.15 to 2.50 kohm in parallel with 1.25 to
+1.35 pF. The capacitance is C_IN in series with the input stage's gates
 (about 1.3 pF together); the bench does not split the resistance into its
-sources. A 50 ohm source loses under 0.3 dB into it, and S11 is -0.36 to
--0.42 dB: the input is not matched, because the mixer drives it directly on
+sources. A 50 ohm source loses under 0.3 dB into it, and S11 is -0.33 to
+-0.39 dB: the input is not matched, because the mixer drives it directly on
 chip. A mixer with a higher output impedance sees the 1.3 pF first: its pole
 with 1.3 pF is at 500 MHz for about 245 ohm.
 
-*Noise.* Output noise at 500 MHz is 5.6 to 8.2 nV/sqrt(Hz) and the noise
+*Noise.* Output noise at 500 MHz is 5.6 to 8.1 nV/sqrt(Hz) and the noise
 figure against the 50 ohm source at 290 K is 1.6 to 3.0 dB, both from
 ngspice's .noise with the corner's temperature on every device of the driver.
 The bench checks itself: the source's own noise at OUT over 4kTR times the
-squared gain reads 1.000 within 2 ppm at every corner.
+squared gain reads 1.000 at every corner.
 
-*Distortion.* HD2 is -38.7 to -45.4 dBc and HD3 -36.3 to -51.8 dBc at 200 mV
-peak on OUT. HD3 is weakest at ff_hot (-36.3 dBc), where the unit current
+*Distortion.* HD2 is -37.8 to -44.3 dBc and HD3 -36.0 to -51.3 dBc at 200 mV
+peak on OUT. HD3 is weakest at ff_hot (-36.0 dBc), where the unit current
 peaks at the low supply. HD2 is the weaker figure at both slow corners, and a
 second harmonic of a carrier below 500 MHz lands in the band, so HD2 is the
 figure to watch there.
 
-*Supply.* The gain from VDD to OUT at 500 MHz is 6.6 to 9.1 dB, so OUT moves
-more than VDD does (PSRR -6.6 to -9.1 dB). Referred to the input it is 8.0 to
-8.2 dB below the signal gain: a ripple on VDD reaches OUT as a ripple of about
+*Supply.* The gain from VDD to OUT at 500 MHz is 6.4 to 9.0 dB, so OUT moves
+more than VDD does (PSRR -6.4 to -9.0 dB). Referred to the input it is 8.0 to
+8.3 dB below the signal gain: a ripple on VDD reaches OUT as a ripple of about
 0.4 times its size on IN would. Decouple VDD at the driver.
 
 *Load.* Into 0.5, 1, 2 and 3 pF on OUT the gain at 500 MHz moves by at most
-0.41 dB at any corner (ss_hot), and the upper edge falls from 1.49 to 1.84 GHz at
-0.5 pF to 1.01 to 1.45 GHz at 3 pF. The 3 pF figures stand beside the
+0.44 dB at any corner (ss_hot), and the upper edge falls from 1.43 to 1.79 GHz at
+0.5 pF to 0.97 to 1.40 GHz at 3 pF. The 3 pF figures stand beside the
 driver of A Wideband Multi-Stage Inverter-Based Driver Amplifier for
 IEEE 802.22 WRAN Transmitters (Qi, Un, Yu, Mak and Martins, section 4),
 which gives 17.6 dB and a -3 dB band of 5.6 MHz to 2.17 GHz into 3 pF at
 14.6 mW and 1.2 V, simulated in another CMOS process. At tt into 3 pF robdrv
-gives 16.50 dB and 1.23 GHz at 12.44 mW. The upper edge is lower, because the
+gives 16.38 dB and 1.19 GHz at 12.43 mW. The upper edge is lower, because the
 density load and the longer R_F2 trade bandwidth for linearity and for gain
-over the corners; the 1 GHz band edge still holds into 3 pF at every corner,
-by 6 MHz at ss_hot.
+over the corners. With every block extracted the 1 GHz edge into 3 pF holds at
+every corner but ss_hot, where it reads 974 MHz (the 3 pF rows are stretch
+rows, outside the operating conditions).
 
 .. figure:: datasheet_gain.png
-   :alt: small-signal gain against frequency at four corners
+   :alt: small-signal gain against frequency at the five corners
 
-   Small-signal gain from 1 MHz to 10 GHz at tt, ss_cold, ss_hot and
-   ff_cold, with the 40 MHz to 1 GHz band shaded and the 12 dB limit dashed.
-   It was made outside CI by ``make datasheet`` on revision 515c4e1, before
-   the power-down mode and the fifth corner, with the core's
-   capacitance-only extraction and every other block as its schematic. Its
-   500 MHz gains and band edges lie within 0.01 dB and 1 MHz of the table
-   above at those corners. ff_hot is not drawn.
+   Small-signal gain from 1 MHz to 10 GHz at the five corners, with the
+   40 MHz to 1 GHz band shaded and the 12 dB limit dashed, on the whole
+   driver extracted with its wire resistance. It was made outside CI by
+   ``make datasheet`` on revision 4cb8f78: 15.77, 14.02, 15.03, 16.28 and
+   15.15 dB at 500 MHz and upper edges of 1137, 1186, 1042, 1206 and
+   1182 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot. The wire resistance
+   takes 0.3 to 0.8 dB of gain and 0.3 to 0.4 GHz of the upper edge from the
+   capacitance-only figures of the table above; the design notes (Upper band
+   edge under 1 GHz with wire resistance) give the part that is how the
+   extraction models the follower's sink.
 
 Power-down mode
 ---------------
@@ -249,15 +252,15 @@ The mode rows of the results table under Performance give, at every corner:
 - the shutdown (shutdown), from EN's falling edge until the running mean of
   the supply current stays under 10 uA;
 - the slowest of three wakes and shutdowns with EN toggled off for 1 us and on
-  for 3.5 us under the tone (wake_toggle, shutdown_toggle), and the reference
+  for 3.5 us under the tone (wake_toggle, shutdown_toggle), and the unit
   current after each of those wakes over its value before the first
-  (restart).
+  (restart), read from a replica unit on VBP outside the driver.
 
 The table after it splits the wake into its terms and the power-down current
-into the blocks' leakage. The wake is set at every corner by OUT's mean,
-which follows the follower's gate through R_G C_C2 (51 kohm and 3 pF). The
-reference restarts from its zero state in about 0.2 us at every wake, and the
-units reach their current as VBP settles.
+into the blocks' leakage, each block read through its own ammeter. The wake
+is set at every corner by OUT's mean, which follows the follower's gate
+through R_G C_C2 (51 kohm and 3 pF). The reference restarts from its zero
+state at every wake, and the units reach their current as VBP settles.
 
 You can hold EN low while the supply ramps and raise it later, raise it with
 the supply, or toggle it while the transmitter's signal runs at IN: each case
@@ -380,23 +383,62 @@ every corner, so the model shows no sweet spot.
 Layout
 ------
 
-The core (the second stage, the active load at the centre of the unit rows,
-R_F2, R_FC, the load's two gate couplings and the PMOS coupling and bias of
-every unit) is drawn with the kit's PCells and measures 138.0 by 120.8 um
-(16668 um^2). It is clean in DRC and LVS in the run named under Performance
-(``signoff run signoff/robdrv_core.toml``), and every driver figure above
-simulates its capacitance-only extraction. The input stage, follower, bias,
-g_m reference and enable buffer are not drawn yet and are simulated as
-schematics with estimated wire loads.
+Every block is drawn with the kit's PCells, and the whole driver measures
+597.7 by 306.2 um with its supply buses. The input stage, the core and the
+follower sit left to right along the signal path. The g_m reference sits over
+the core, the bias over the follower and the enable buffer left of the
+reference. The bias and enable nets run through a channel between the two
+rows.
 
-The core's VDD and VSS rails are 4 um of Metal1 under 4 um of Metal2, fed
-from the labelled end. Metal1 alone carries 4 mA at the kit's 1 mA/um. The
-core draws up to about 4.1 mA, at ff_hot (the 30 units at 114 uA and the
-load's 0.66 mA, from the ac bench of the same run), which is just over what
-Metal1 alone carries, so feed the rails on both metals.
+.. list-table::
+   :header-rows: 1
 
-.. figure:: robdrv_core.png
-   :alt: layout of the robdrv core
+   * - pin
+     - metal in the top cell and in ``lef/robdrv.lef``
+     - where
+   * - VDD
+     - TopMetal2
+     - a 30 um bus along the top edge
+   * - VSS
+     - TopMetal2
+     - a 30 um bus along the bottom edge
+   * - IN
+     - Metal3
+     - left edge, 6 um wide, at the input stage's coupling plates
+   * - OUT
+     - Metal3
+     - right edge, 2 um wide, at the follower
+   * - EN
+     - Metal3
+     - left edge of the enable buffer, 0.5 um wide
 
-   The drawn core, pictured by ``make layout-png`` from the GDS that
-   ``make layout`` builds. It shows the drawn layout, not an extraction.
+Feed VDD and VSS along the buses. Every block draws its supply from both ends
+of its rails through its own TopMetal2 strap, and the buses are wide enough
+that the drops between blocks move no bias current by more than 1% (rows
+reference_drop, unit_drop and follower_drop below the results tables). Keep
+your own TopMetal2 off the area between the buses: the straps run there over
+every block.
+
+The figures of the Performance section simulate each block's
+capacitance-only extraction. The whole driver's extraction with its wire
+resistance is signed off by its own configuration, whose rows are in the
+tables above, and the gain curve below comes from it. Each block and the
+whole driver are clean in DRC, LVS and the kit's antenna rules in the run
+named under Performance. The areas are in the last table there.
+
+.. figure:: robdrv.png
+   :alt: layout of the whole robdrv driver
+
+   The whole driver, pictured by ``make layout-png`` from the GDS that
+   ``make layout`` builds: the input stage's coupling plates on the left, the
+   core's plates in the middle with its unit rows under them, the follower on
+   the right, the reference, bias and enable buffer above, and the TopMetal2
+   supply buses and straps (grey). It shows the drawn layout, not an
+   extraction.
+
+.. figure:: robdrv_core_units.png
+   :alt: the core's unit rows
+
+   The core's unit rows: 30 stage 2 units with the load unit at the centre
+   and a dummy unit at each end, NMOS below and PMOS above, OUT2 between the
+   rows and the rails outside them.

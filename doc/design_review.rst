@@ -298,7 +298,7 @@ The plan beyond the specification (the load at its own current density, the
 power-down mode, the datasheet's full set and every block drawn) was reviewed
 by hand calculation. DR17 and DR18 concern the load at its own current
 density, which is now the product. DR19 and DR20 concern the power-down mode,
-which is built, and DR21 the drawn blocks, which are not drawn yet.
+which is built, and DR21 the drawn blocks, which are built.
 
 .. list-table::
    :header-rows: 1
@@ -371,11 +371,17 @@ which is built, and DR21 the drawn blocks, which are not drawn yet.
        to 10 mV, 7 to 10% of the unit or sink current, which a
        capacitance-only extraction of the whole driver does not show.
      - high
-     - The whole drawn driver is to be extracted with resistance, each bias
-       diode's source and VBP's decoupling returned to the mirrored devices'
-       rail, and the supply straps run on the top metals.
-     - Not covered yet: only the core is drawn, so the whole-driver
-       configuration does not exist. DR21 stands on the pending list.
+     - The whole drawn driver is extracted with resistance
+       (``signoff/robdrv_top.toml``). The supply straps run on TopMetal2 from
+       both ends of every block's rails to 30 um buses, the bias block's VSS
+       returns to the follower's sink rail, M1 shares M5's sources so that
+       their wiring drop is common to the mirror, and R_S is joined through
+       wide risers (design notes, Drops between blocks). VBP's decoupling is
+       in the reference, on the diode's own VDD rail.
+     - The rows reference_drop, unit_drop and follower_drop of the whole
+       driver's configuration at tt, ss_cold and ff_cold, each within 2% of
+       the same extraction with every wire resistance shorted (the datasheet's
+       results, from the run named there).
 
 Findings of the fourth review
 -----------------------------

@@ -1,9 +1,10 @@
 """Write the results tables of the datasheet and the README from a signoff run.
 
-Reads spec/values.csv and the bench logs that `signoff run signoff/robdrv.toml`
-and `signoff run signoff/robdrv_core.toml` leave under build/signoff, and the
-limits from the two configurations. Writes doc/results.rst, which the
-datasheet includes, and the block of README.md between its results markers.
+Reads spec/values.csv, report.json and the bench logs that `signoff run` leaves
+under build/signoff for the driver's configuration, each block's and the whole
+drawn driver's, and the limits from those configurations. Writes
+doc/results.rst, which the datasheet includes, and the block of README.md
+between its results markers.
 
     python scripts/results_tables.py --run "the CI run of revision abc1234"
 
@@ -13,6 +14,7 @@ that it names, or the script stops: a missing figure is never a blank cell.
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -68,12 +70,33 @@ ROWS = [
     ("wake_cold", "wake at 1.08 V and -40 C (us)"),
     ("shutdown", "shutdown from EN's falling edge (us)"),
     ("wake_toggle", "slowest of three wakes, EN toggled under a tone (us)"),
-    ("restart", "reference after each wake over its start-up value, lowest"),
+    ("restart", "unit current after each wake over its start-up value, lowest"),
     ("shutdown_toggle", "slowest of three shutdowns, EN toggled (us)"),
 ]
 MODE_ROWS = ("pd_current", "pd_current_hot", "out_pd", "wake", "wake_cold", "shutdown", "wake_toggle", "restart",
              "shutdown_toggle")
 POINTS = [("1.08", "-40"), ("1.32", "-40"), ("1.08", "105"), ("1.32", "105")]
+
+# the blocks' own configurations and their rows, and the whole drawn driver's
+BLOCK_CORNERS = ["tt", "ss_cold", "ff_cold"]
+BLOCKS = [
+    ("robdrv_input", "input_a1", "stage 1 gain at 500 MHz (V/V)"),
+    ("robdrv_core", "core_a2", "stage 2 gain at 500 MHz (V/V)"),
+    ("robdrv_follower", "follower_gain", "follower gain at 500 MHz (V/V)"),
+    ("robdrv_gmref", "unit_current", "unit current from VBP (uA)"),
+    ("robdrv_bias", "sink_current", "sink current from VBN (mA)"),
+    ("robdrv_enable", "en_threshold", "EN threshold over VDD"),
+]
+TOP_ROWS = [
+    ("gain", "small-signal gain at 500 MHz (dB)"),
+    ("band_high", "upper -3 dB edge (MHz)"),
+    ("imd3", "IMD3, 100 mV peak per tone at OUT (dBc)"),
+    ("reference_drop", "reference current against no wire resistance (%)"),
+    ("unit_drop", "unit current against no wire resistance, worse stage (%)"),
+    ("follower_drop", "follower current against no wire resistance (%)"),
+]
+CURRENTS = [("reference", "reference M1 (uA)"), ("unit_input", "stage 1 unit (uA)"), ("unit_core", "stage 2 unit (uA)"),
+            ("follower", "follower sink (uA)")]
 
 
 def fail(message):
@@ -199,6 +222,53 @@ def bench_figures(build, bench, corner, names):
     return found
 
 
+def report_figures(path):
+    """The figures of a configuration's report.json."""
+    if not path.exists():
+        fail(f"{path} is missing: run signoff first")
+    return json.loads(path.read_text())["figures"]
+
+
+def block_rows(blocks):
+    lines = []
+    for name, row_name, words in BLOCKS:
+        config = specs(f"signoff/{name}.toml")
+        if row_name not in config or row_name not in blocks[name]:
+            fail(f"{name} has no row {row_name} in its configuration or its run")
+        figures = dict(blocks[name][row_name])
+        missing = [c for c in BLOCK_CORNERS if c not in figures]
+        if missing:
+            fail(f"{name}'s {row_name} has no figure at {missing[0]}")
+        lines.append([name, words, limit_text(config[row_name])] + [fmt(figures[c]) for c in BLOCK_CORNERS])
+    return lines
+
+
+def whole_driver(build, table, rows):
+    """The whole drawn driver's rows, and the bias currents that its currents bench printed."""
+    lines = []
+    for name, words in TOP_ROWS:
+        if name not in rows or name not in table:
+            fail(f"the whole driver has no row {name} in its configuration or its run")
+        figures = dict(table[name])
+        missing = [c for c in BLOCK_CORNERS if c not in figures]
+        if missing:
+            fail(f"the whole driver's {name} has no figure at {missing[0]}")
+        lines.append([words, limit_text(rows[name])] + [fmt(figures[c]) for c in BLOCK_CORNERS])
+    names = [f"{group}_{kind}_ua" for group, _ in CURRENTS for kind in ("rc", "c")]
+    printed = {c: bench_figures(build / "robdrv_top", "currents", c, names) for c in BLOCK_CORNERS}
+    currents = [[words] + [f"{fmt(printed[c][f'{group}_rc_ua'])} ({fmt(printed[c][f'{group}_c_ua'])})"
+                           for c in BLOCK_CORNERS] for group, words in CURRENTS]
+    return lines, currents
+
+
+def area_lines(areas):
+    names = [name for name, _, _ in BLOCKS] + ["robdrv"]
+    missing = [name for name in names if f"{name}.area_um2" not in areas]
+    if missing:
+        fail(f"no area for {missing[0]} in the whole driver's report")
+    return [[name, f"{areas[f'{name}.area_um2']:.0f}"] for name in names]
+
+
 def rst_table(header, lines, widths=None):
     out = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -224,13 +294,15 @@ def main():
     build = ROOT / args.build
     rows = specs("signoff/robdrv.toml")
     table = values(build / "robdrv" / "spec" / "values.csv")
-    core = values(build / "robdrv_core" / "spec" / "values.csv")
+    blocks = {name: values(build / name / "spec" / "values.csv") for name, _, _ in BLOCKS}
+    top_values = values(build / "robdrv_top" / "spec" / "values.csv")
+    top_rows = specs("signoff/robdrv_top.toml")
+    areas = report_figures(build / "robdrv_top" / "report.json")
     pending = {line.split()[0].split(":")[-1] for line in (ROOT / "signoff/pending").read_text().splitlines()
                if line.strip()}
     header = ["row", "limit"] + CORNERS + ["status"]
     lines = table_rows(rows, table, pending)
     benefit = load_benefit(table)
-    core_a2 = dict(core["core_a2"])
     printed_names = ["unit_ua", "load_nmos_ua", "load_pmos_ua", "vbpl_v", "vbnl_v",
                      "load_pmos_margin_v", "load_nmos_margin_v", "a2"]
     printed = {corner: bench_figures(build / "robdrv", "ac", corner, printed_names) for corner in CORNERS}
@@ -258,16 +330,26 @@ def main():
 
     run = re.sub(r"`([^`]+)`", r"``\1``", args.run)  # Markdown code to reStructuredText literal
     rst = [".. generated by scripts/results_tables.py from " + run + "; do not edit", ""]
-    rst += [f"The figures below come from {run}, with the core's capacitance-only extraction "
-            "and the schematics of the other blocks.", ""]
+    rst += [f"The figures below come from {run}, with every block's capacitance-only extraction "
+            "unless a table says otherwise.", ""]
     rst += rst_table(header, lines, [30, 10, 9, 9, 9, 9, 9, 14])
     rst += ["The active load's improvement, from the loadbenefit bench of the same run, at slow process "
             "with the ss_cold passives (row load_benefit, at least 3 dB, out of reach and pending):", ""]
     rst += rst_table(["point", "improvement (dB)"],
                      [[f"{vdd} V, {temp} C", fmt(value)] for (vdd, temp), value in zip(POINTS, benefit)])
-    rst += ["Stage 2's gain on the extracted core, from ``signoff run signoff/robdrv_core.toml`` in the same "
-            "run (row core_a2, at least 3.5 V/V; ss_hot is not one of that configuration's corners):", ""]
-    rst += rst_table(["corner", "A2 (V/V)"], [[c, fmt(core_a2[c])] for c in CORNERS if c in core_a2])
+    block_lines = block_rows(blocks)
+    rst += ["Each block's own row, from its configuration (``signoff/robdrv_*.toml``, the block and the drawn "
+            "blocks of its bench extracted, capacitance only) in the same run:", ""]
+    rst += rst_table(["block", "row", "limit"] + BLOCK_CORNERS, block_lines, [16, 30, 14, 10, 10, 10])
+    top_lines, current_lines = whole_driver(build, top_values, top_rows)
+    rst += ["The whole drawn driver extracted with its wire resistance, from ``signoff/robdrv_top.toml`` in the "
+            "same run. The bias-current rows compare each current with the same extraction with every wire "
+            "resistance shorted:", ""]
+    rst += rst_table(["row", "limit"] + BLOCK_CORNERS, top_lines, [40, 12, 12, 12, 12])
+    rst += ["The bias currents themselves, with the wire resistance and (in parentheses) without it:", ""]
+    rst += rst_table(["current"] + BLOCK_CORNERS, current_lines, [40, 20, 20, 20])
+    rst += ["Area of each drawn block and of the whole driver, from the same run's LVS:", ""]
+    rst += rst_table(["cell", "area (um2)"], area_lines(areas), [40, 20])
     rst += ["More figures that the ac bench prints at each corner of the same run (no limit):", ""]
     rst += rst_table(["figure"] + CORNERS,
                      [[words[name]] + [fmt(printed[c][name]) for c in CORNERS] for name in printed_names])
@@ -285,13 +367,17 @@ def main():
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         fail("README.md has no results markers")
-    md = [BEGIN, "", f"From {args.run}, with the core's capacitance-only extraction and the schematics of "
-          "the other blocks.", ""]
+    md = [BEGIN, "", f"From {args.run}, with every block's capacitance-only extraction.", ""]
     md += md_table(header, lines)
     md += ["", "load_benefit (at least 3 dB, out of reach and pending) reads " +
-           ", ".join(f"{fmt(v)} dB at {vdd} V, {t} C" for (vdd, t), v in zip(POINTS, benefit)) +
-           ". core_a2 (at least 3.5 V/V, from the core's configuration) reads " +
-           ", ".join(f"{fmt(core_a2[c])} at {c}" for c in CORNERS if c in core_a2) + ".", "", END]
+           ", ".join(f"{fmt(v)} dB at {vdd} V, {t} C" for (vdd, t), v in zip(POINTS, benefit)) + ".", ""]
+    md += ["Each block's own row, from its configuration in the same run:", ""]
+    md += md_table(["block", "row", "limit"] + BLOCK_CORNERS, block_lines)
+    md += ["", "The whole drawn driver extracted with its wire resistance (`signoff/robdrv_top.toml`, same run):", ""]
+    md += md_table(["row", "limit"] + BLOCK_CORNERS, top_lines)
+    md += ["", "Area from the same run's LVS:", ""]
+    md += md_table(["cell", "area (um2)"], area_lines(areas))
+    md += ["", END]
     start, stop = text.index(BEGIN), text.index(END) + len(END)
     readme.write_text(text[:start] + "\n".join(md) + text[stop:])
     print("results_tables: wrote doc/results.rst and the README's results")
