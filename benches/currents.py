@@ -143,20 +143,22 @@ def main():
         print(f"currents: operating point with {title} in {folder / title}", flush=True)
         results[title] = spicerun.run_deck(folder / title, deck)
 
+    change = {}
     for name in GROUPS:
         figure = f"{name}_ua"
         for title in ("rc", "c"):
             if figure not in results[title]:
                 raise BenchError(f"the {title} run printed no {figure}")
         with_wires, without_wires = results["rc"][figure], results["c"][figure]
+        change[name] = 100 * (with_wires / without_wires - 1)
         print(f"{name}_rc_ua = {with_wires:.4f}")
         print(f"{name}_c_ua = {without_wires:.4f}")
-        print(f"{name}_change_pct = {100 * (with_wires / without_wires - 1):.4f}")
-    unit = max(abs(results["rc"][f"unit_{stage}_ua"] / results["c"][f"unit_{stage}_ua"] - 1) for stage in ("input", "core"))
-    print(f"unit_shift_pct = {100 * unit:.4f}")
-    print(f"reference_shift_pct = {100 * abs(results['rc']['reference_ua'] / results['c']['reference_ua'] - 1):.4f}")
-    print(f"follower_shift_pct = {100 * abs(results['rc']['follower_ua'] / results['c']['follower_ua'] - 1):.4f}")
+        print(f"{name}_change_pct = {change[name]:.4f}")
 
+    # the rows' figures: each change as a magnitude, the worse of the two stages for the units
+    print(f"unit_shift_pct = {max(abs(change['unit_input']), abs(change['unit_core'])):.4f}")
+    print(f"reference_shift_pct = {abs(change['reference']):.4f}")
+    print(f"follower_shift_pct = {abs(change['follower']):.4f}")
 
 if __name__ == "__main__":
     try:

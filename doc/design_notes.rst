@@ -767,7 +767,7 @@ every GDS under ``build/layout/``.
      - unchanged but for a supply pad at each end of both rails, beside
        R_FC and R_F2.
    * - robdrv_follower
-     - 101.5 x 50.4
+     - 101.5 x 50.6
      - C_C2 on the left. The sink is four rows of 40 fingers with a VSS
        rail of 5 um in Metal1 to Metal3 between each pair, MSF above them
        under the VDD rail, and R_G along the top edge.
