@@ -163,7 +163,7 @@ make check      # measurement tests, every block's layout, signoff run on every 
 
 `make` prints its table whatever is still pending and fails only when a bench cannot run. `make check` is the test command that CI runs (`.ci/run`), and it prints the pending list at the end.
 
-`make` runs the benches side by side, as many at once as `nproc` gives (`make TYPICAL_JOBS=4` sets another number), the longest first. Each bench writes its output to `build/typical/BENCH.log` in its own run folder under `build/signoff/`, and one line is printed as each bench starts and as it finishes, with its time and exit status. The loadbenefit bench runs its three level searches and its AC run two at a time, or `ROBDRV_BENCH_WORKERS` at a time when that is set, because `signoff` already runs its four points side by side. Every ngspice run has one thread. On this project's 8-core machine, with nothing else running, `time make` on revision 532176c took 3 min 8 s from a checkout with its Python environment set up, the drawn core's layout and the 14 benches included. The model bench, whose single-tone sweep is one ngspice run, was the longest at 185 s. The powerdown and toggle benches, added since, are now the longest: in one `make typical TYPICAL_JOBS=4` of the power-down mode's working tree, with other runs beside it on the machine, they took 793 s and 1369 s, because each simulates 7.3 and 16.1 us of a 500 MHz tone in 50 ps steps. The loadbenefit bench exits 1 because load_benefit is not met, and the table marks it pending; `make` itself exits 0.
+`make` runs the benches side by side, as many at once as `nproc` gives (`make TYPICAL_JOBS=4` sets another number), the longest first. Each bench writes its output to `build/typical/BENCH.log` in its own run folder under `build/signoff/`, and one line is printed as each bench starts and as it finishes, with its time and exit status. The loadbenefit bench runs its three level searches and its AC run two at a time, or `ROBDRV_BENCH_WORKERS` at a time when that is set, because `signoff` already runs its four points side by side. Every ngspice run has one thread. On this project's 8-core machine, with nothing else running, `time make` on revision 532176c took 3 min 8 s from a checkout with its Python environment set up, the drawn core's layout and the 14 benches included. The model bench, whose single-tone sweep is one ngspice run, was the longest at 185 s. The powerdown and toggle benches, added since, are now the longest: in one `make typical TYPICAL_JOBS=4` of the power-down mode's working tree, with other runs beside it on the machine, they took 793 s and 1369 s, because each simulates 7.3 and 16.1 us of a 500 MHz tone in 50 ps steps. The loadbenefit bench exits 1 because load_benefit is not met, and the table marks it pending; `make` itself exits 0. With every block extracted the benches are slower: a toggle run at one corner takes about an hour (signoff sim of the toggle bench on revision d9dff3a) and a powerdown run about 25 minutes (CI run of revision f800599), so `make` now takes over an hour; it was not timed on a fresh clone since every block was drawn.
 
 Records that are not part of CI are make targets, and each writes its table under `doc/`:
 
