@@ -1204,3 +1204,10 @@ A fault's build that lost its PCells
    them after loading, and another KLayout run, started at the same moment by
    a fault of another configuration, had deleted them first. Every KLayout run
    of the Makefile now has a temporary folder of its own.
+
+Whole-driver two-tone runs past the time-out
+   The whole driver's two-tone level search on its extraction with resistance
+   took about 28 minutes a corner in the CI run of revision f800599 and ran
+   past signoff's 30 minutes at two corners in a later CI run of revision
+   585bdd1 with more runs beside it, so IMD3 went unmeasured there. The bench
+   now allows 90 minutes a run.
