@@ -60,8 +60,11 @@ check: test signoff antenna
 
 # The configurations run side by side, SIGNOFF_JOBS at a time, the driver's and the whole
 # drawn driver's first, since they take the longest. Each writes build/signoff-logs/NAME.log,
-# which is printed whole when it ends; a failed configuration fails the target.
-SIGNOFF_JOBS ?= 4
+# which is printed whole when it ends; a failed configuration fails the target. Each signoff
+# run already keeps several simulations going (eight on an 8-core machine), so two
+# configurations at a time keep the cores busy without stretching the driver's longest runs
+# past their time-outs.
+SIGNOFF_JOBS ?= 2
 SIGNOFF_FIRST := robdrv robdrv_top
 SIGNOFF_RUNS := $(addprefix signoff-,$(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST),$(notdir $(basename $(CONFIGS)))))
 

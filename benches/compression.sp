@@ -33,7 +33,7 @@ echo "# source_v file" > compression_levels.txt
 * The post script takes the fundamentals over the last 10 ns (five periods).
 foreach level 0.002 0.005 0.01 0.016 0.024 0.034 0.048 0.068 0.1 0.15 0.22
   alter @vsrc[sin] = [ 0 $level 500meg ]
-  tran 1p 20n 0 5p
+  tran 1p 20n 0 20p
   wrdata compression_{$level}.txt v(in) v(out)
   echo "$level compression_{$level}.txt" >> compression_levels.txt
 end

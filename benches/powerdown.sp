@@ -25,8 +25,9 @@ set wr_vecnames
 set numdgt=10
 save v(vdd) i(vdd) v(out) v(en) v(vbp) @n.xsensep.nsg13_lv_pmos[ids]
 + i(vinput) i(vcore) i(vfollower) i(vbias) i(vgmref) i(venable)
-* 50 ps steps, 40 a period of the tone
-tran 50p 7.3u 0 50p
+* 100 ps steps, 20 a period of the tone: the wake and shutdown read as with
+* 50 ps steps within 0.01 us, and 200 ps steps leave the tone's DFT unsettled
+tran 100p 7.3u 0 100p
 
 * waveforms for the settling measurements
 let supply_current = -i(vdd)

@@ -23,7 +23,7 @@ if unit_ua < 37.1
   echo "unit current $&unit_ua uA is below 80% of its lowest design value"
   quit 1
 end
-tran 1p 40n 0 5p
+tran 1p 40n 0 20p
 
 * fundamentals over the last ten periods
 let w = 2 * pi * 500e6

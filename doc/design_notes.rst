@@ -1210,4 +1210,33 @@ Whole-driver two-tone runs past the time-out
    took about 28 minutes a corner in the CI run of revision f800599 and ran
    past signoff's 30 minutes at two corners in a later CI run of revision
    585bdd1 with more runs beside it, so IMD3 went unmeasured there. The bench
-   now allows 90 minutes a run.
+   was given 90 minutes a run, and since its steps were lengthened (CI past
+   its two-hour limit) a run takes about 5 minutes at tt and the default
+   time-out serves.
+
+CI past its two-hour limit
+   The CI run of revision ed2e08e was stopped at its two-hour limit while the
+   driver's configuration was still running (the whole drawn driver's had
+   passed after 3100 s). With every block extracted the netlists hold about
+   four times the transistor instances of the schematics (631 against 164,
+   since each finger is its own device), and the driver's benches kept the
+   steps chosen on the schematics: the two-tone level search in 5 ps steps
+   (35 runs with the mismatch samples, twelve more in the loadbenefit bench
+   and five in the model bench), and the toggle and powerdown benches in
+   50 ps steps (16 runs). Four configurations also ran side by side, each
+   with eight simulations, so that every run took about four times its own
+   CPU time. The level search, the model's single-tone sweep and the tone
+   and compression benches now take 20 ps steps, and the toggle and
+   powerdown benches 100 ps. Each was compared with the old step at one or
+   two corners (``signoff sim`` on the working tree, not kept, against the
+   CI runs of revisions 585bdd1 and f800599): IMD3 reads -52.795 against
+   -52.817 dBc at tt and -41.678 in both at ff_hot, the whole driver's IMD3
+   with resistance -48.37 against -48.39 dBc at tt, the model's IMD3 -52.90
+   against -52.98 dBc, the gain 16.577 against 16.578 dB and P1dB 390.5 mV in
+   both at tt, and at ss_hot the wake 2.204 against 2.20 us, the shutdown
+   0.489 against 0.49 us and the power-down current 0.726 against 0.73 uA.
+   With 200 ps steps the tone's DFT did not settle in the wake's window, and
+   steps near 100 ps are what the time-step control takes there anyway. The
+   KLU solver ran a two-tone search 4% faster and was not taken. Two
+   configurations now run at a time, and the driver's longest benches are
+   listed first.

@@ -67,7 +67,7 @@ foreach target {targets}
   let level = $target * $unit
   set level = "$&level"
   alter @vsrc[sin] = [ 0 $level {frequency:.0f} ]
-  tran 2p {stop:.3e} 0 5p
+  tran 2p {stop:.3e} 0 {step}
   wrdata tone_{{$target}}.txt v(in) v(out)
   echo "$target tone_{{$target}}.txt" >> tone_levels.txt
 end
@@ -145,7 +145,8 @@ def odd_terms(folder, header, pole, netlist=None, driver="load", targets=TARGETS
     """Fit a3, a5 and f_nl to the transistors' single-tone sweep at 500 MHz."""
     folder = Path(folder)
     text = _deck(f"robdrv {driver} single-tone sweep", header, netlist, driver, SWEEP,
-                 frequency=modelfit.FREQUENCY, targets=" ".join(f"{t:g}" for t in targets), stop=STOP)
+                 frequency=modelfit.FREQUENCY, targets=" ".join(f"{t:g}" for t in targets), stop=STOP,
+                 step=levelsearch.STEP)
     figures = spicerun.run_deck(folder, text)
     amplitude, gain = modelfit.tone_gains(folder / "tone_levels.txt", SETTLE, STOP)
     if amplitude.size != len(targets):
