@@ -1228,8 +1228,10 @@ CI past its two-hour limit
    CPU time. The level search, the model's single-tone sweep and the tone
    and compression benches now take 20 ps steps, and the toggle and
    powerdown benches 100 ps. Each was compared with the old step at one or
-   two corners (``signoff sim`` on the working tree, not kept, against the
-   CI runs of revisions 585bdd1 and f800599): IMD3 reads -52.795 against
+   two corners, on every block's capacitance-only extraction and, for the
+   whole driver, its extraction with resistance (``signoff sim`` on the
+   working tree, not kept, against the CI runs of revisions 585bdd1 and
+   f800599): IMD3 reads -52.795 against
    -52.817 dBc at tt and -41.678 in both at ff_hot, the whole driver's IMD3
    with resistance -48.37 against -48.39 dBc at tt, the model's IMD3 -52.90
    against -52.98 dBc, the gain 16.577 against 16.578 dB and P1dB 390.5 mV in

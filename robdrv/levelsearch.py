@@ -14,7 +14,8 @@ SETTLE = 40e-9
 STOP = 80e-9
 
 # A 20 ps step limit, 100 points a period of the upper tone, gives IMD3 within
-# 0.03 dB of a 5 ps limit at tt and ff_hot, in a third of the run time.
+# 0.03 dB of a 5 ps limit at tt and ff_hot, in under half the run time. The
+# model's single-tone sweep takes the same limit.
 STEP = "20p"
 
 # The tones are fed through 50 ohm from two sources in series. The deck reads
