@@ -68,6 +68,24 @@ def signoff_header():
     return header
 
 
+def failure(returncode, errors, log):
+    """One line on why an ngspice run failed, for the report that prints only the last line.
+
+    A negative return code is the signal that ended ngspice (-9 is the kernel's
+    out-of-memory kill); with no error line, the log's last line is given.
+    """
+    if returncode < 0:
+        status = f"ended by signal {-returncode}"
+    else:
+        status = f"exit status {returncode}"
+    if errors:
+        shown = "; ".join(line.strip() for line in errors[:3])
+        more = f" and {len(errors) - 3} more" if len(errors) > 3 else ""
+        return f"{status}, {shown}{more}"
+    last = [line.strip() for line in log.splitlines() if line.strip()]
+    return f"{status}, last line: {last[-1] if last else '(empty log)'}"
+
+
 def run_deck(folder, deck, osdi=()):
     """Run one deck in its own folder and return the figures that it echoed.
 
@@ -87,8 +105,9 @@ def run_deck(folder, deck, osdi=()):
     )
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
-        raise SimulationError(f"ngspice failed in {folder} (see run.log)")
+    errors = re.findall(r"^\s*Error.*$", log, re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed in {folder} ({failure(result.returncode, errors, log)}; see run.log)")
     values = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
