@@ -1242,3 +1242,18 @@ CI past its two-hour limit
    KLU solver ran a two-tone search 4% faster and was not taken. Two
    configurations now run at a time, and the CI run of revision 83e01c5
    passed in 56 min 39 s on 8 cores.
+
+A two-tone run that failed once in CI
+   The project's CI run of revision 0d018dc failed on one run: the whole
+   drawn driver's two-tone bench at ff_cold, whose ngspice run failed while
+   its other runs passed. The report gave only the run's folder, so the
+   cause is not known. The same run passed in each of three CI runs here
+   (revisions 83e01c5, fbb4c9e and 0d018dc) with the same IMD3 of -51.213
+   dBc each time, on its own at 0d018dc (``signoff sim``, 325 s, 384 MB at
+   most), and once more with the C library's FMA and AVX2 paths turned off
+   (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F``), at -51.209 dBc,
+   so another processor's arithmetic alone did not make it fail here. The
+   CI run of revision a2bbb87 here used at most 4.3 GB of memory. The
+   circuit and the bench are unchanged. A failed ngspice run now says in
+   the one line that the report prints its exit status, or the signal that
+   ended it, and its first error lines, so that a failure names its cause.
