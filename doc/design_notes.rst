@@ -1252,8 +1252,9 @@ A two-tone run that failed once in CI
    dBc each time, on its own at 0d018dc (``signoff sim``, 325 s, 384 MB at
    most), and once more with the C library's FMA and AVX2 paths turned off
    (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F``), at -51.209 dBc,
-   so another processor's arithmetic alone did not make it fail here. The
-   CI run of revision a2bbb87 here used at most 4.3 GB of memory. The
+   so another processor's arithmetic alone did not make it fail here.
+   During the CI run of revision a2bbb87 here the machine's used memory,
+   sampled every 5 s, peaked at 4.3 GB of its 23 GB. The
    circuit and the bench are unchanged. A failed ngspice run now says in
    the one line that the report prints its exit status, or the signal that
    ended it, and its first error lines, so that a failure names its cause.

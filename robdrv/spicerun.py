@@ -71,8 +71,9 @@ def signoff_header():
 def failure(returncode, errors, log):
     """One line on why an ngspice run failed, for the report that prints only the last line.
 
-    A negative return code is the signal that ended ngspice (-9 is the kernel's
-    out-of-memory kill); with no error line, the log's last line is given.
+    A negative return code is the signal that ended ngspice (9, SIGKILL, is
+    also what the kernel's out-of-memory killer sends); with no error line,
+    the log's last line is given.
     """
     if returncode < 0:
         status = f"ended by signal {-returncode}"
