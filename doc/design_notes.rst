@@ -1258,3 +1258,12 @@ A two-tone run that failed once in CI
    circuit and the bench are unchanged. A failed ngspice run now says in
    the one line that the report prints its exit status, or the signal that
    ended it, and its first error lines, so that a failure names its cause.
+   At revision d59ba36 the run's deck, taken from ``signoff sim`` at
+   ff_cold with the whole driver extracted with resistance, was run again
+   by itself with ngspice 21 times, seven at a time: every run passed, and
+   the 21 written waveforms are identical byte for byte. Seven more runs,
+   each with one setting moved (reltol 0.9e-4 and 1.1e-4, step limits of
+   19 ps and 21 ps, abstol 1e-13, vntol 0.5 uV, and the trapezoidal method),
+   also passed, at IMD3 from -51.222 to -51.211 dBc against -51.213 dBc.
+   So the run is repeatable and not near a convergence failure here; its
+   cause on the CI machine is still not known.
