@@ -1266,4 +1266,6 @@ A two-tone run that failed once in CI
    19 ps and 21 ps, abstol 1e-13, vntol 0.5 uV, and the trapezoidal method),
    also passed, at IMD3 from -51.222 to -51.211 dBc against -51.213 dBc.
    So the run is repeatable and not near a convergence failure here; its
-   cause on the CI machine is still not known.
+   cause on the CI machine is still not known. The whole CI run of revision
+   bdc768d here passed in 73 min 54 s with this run among its runs; used
+   memory, sampled every 20 s, was at most 3.9 GB.

@@ -468,4 +468,5 @@ covered in full stands on the pending list.
      - Not covered yet: the variant is not built (pending). Without it the
        CI run of revision 7c52630 took 48 min 0 s on 8 cores, most of the
        added time in the power-down mode's benches, and with every block
-       extracted the CI run of revision 83e01c5 took 56 min 39 s (README).
+       extracted the CI run of revision 83e01c5 took 56 min 39 s and that
+       of revision bdc768d 73 min 54 s (README).
