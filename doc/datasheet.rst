@@ -52,11 +52,14 @@ Pins
    * - IN
      - input
      - AC-coupled on chip through C_IN (30.3 pF in all), driven from 50 ohm.
-       At 500 MHz the mixer sees 2.0 to 2.3 kohm in parallel with 1.21 to
-       1.32 pF over the five corners (S11 -0.36 to -0.42 dB against 50 ohm,
-       from the run named under Performance, core extracted):
-       a high impedance, not a match. The pin sits at no DC level of its own
-       that the mixer must meet.
+       At 500 MHz the mixer sees 2.15 to 2.50 kohm in parallel with 1.25 to
+       1.35 pF over the five corners (S11 -0.33 to -0.39 dB against 50 ohm,
+       from the run named under Performance, each block's capacitance-only
+       extraction): a high impedance, not a match. With the wire resistance
+       the resistance is lower and the capacitance higher, and the whole
+       drawn driver fails the 1.5 kohm project row at tt, ff_cold and
+       ff_hot. The pin sits at no DC level of its own that the mixer must
+       meet.
    * - OUT
      - output
      - follower output, about VDD - 0.6 V at DC, to the PA gate. Held at VSS
@@ -148,6 +151,13 @@ the row is not specified.
 
 .. include:: results.rst
 
+The whole drawn driver with its wire resistance, in its own table above, is
+worse than the capacitance-only assembly: its IMD3 reads 4.4 to 5.9 dB worse
+at tt, ss_cold and ff_cold (it is not run at ss_hot or ff_hot), its upper
+edge at tt, 1139 MHz, does not meet the 1500 MHz stretch row, and it fails
+the project rows of input resistance, noise figure and the upper edge into
+2 pF at the corners named below (Input, Noise, Load).
+
 The R_FC loop's gain never reaches 1, so its margin is printed as 180 degrees.
 IMD3 is the worse of the two products (450 and 525 MHz) over the weaker
 output tone, with both output tones set to 100 mV peak. HD2 and HD3 are taken
@@ -168,13 +178,17 @@ OUT in place, is a resistance of 2.15 to 2.50 kohm in parallel with 1.25 to
 sources. A 50 ohm source loses under 0.3 dB into it, and S11 is -0.33 to
 -0.39 dB: the input is not matched, because the mixer drives it directly on
 chip. A mixer with a higher output impedance sees the 1.3 pF first: its pole
-with 1.3 pF is at 500 MHz for about 245 ohm.
+with 1.3 pF is at 500 MHz for about 245 ohm. With the wire resistance the
+resistance is lower and the capacitance higher, and the whole drawn driver
+fails the 1.5 kohm project row at tt, ff_cold and ff_hot.
 
 *Noise.* Output noise at 500 MHz is 5.6 to 8.1 nV/sqrt(Hz) and the noise
 figure against the 50 ohm source at 290 K is 1.6 to 3.0 dB, both from
 ngspice's .noise with the corner's temperature on every device of the driver.
 The bench checks itself: the source's own noise at OUT over 4kTR times the
-squared gain reads 1.000 at every corner.
+squared gain reads 1.000 at every corner. The noise figure of the whole drawn
+driver with its wire resistance is higher, and fails the 4 dB project row at
+ss_hot.
 
 *Distortion.* HD2 is -37.8 to -44.3 dBc and HD3 -36.0 to -51.3 dBc at 200 mV
 peak on OUT. HD3 is weakest at ff_hot (-36.0 dBc), where the unit current
@@ -196,9 +210,11 @@ which gives 17.6 dB and a -3 dB band of 5.6 MHz to 2.17 GHz into 3 pF at
 14.6 mW and 1.2 V, simulated in another CMOS process. At tt into 3 pF robdrv
 gives 16.38 dB and 1.19 GHz at 12.43 mW. The upper edge is lower, because the
 density load and the longer R_F2 trade bandwidth for linearity and for gain
-over the corners. With every block extracted the 1 GHz edge into 3 pF holds at
-every corner but ss_hot, where it reads 974 MHz (the 3 pF rows are stretch
-rows, outside the operating conditions).
+over the corners. With every block's capacitance-only extraction the 1 GHz
+edge into 3 pF holds at every corner but ss_hot, where it reads 974 MHz (the
+3 pF rows are stretch rows, outside the operating conditions). Into 2 pF the
+whole drawn driver with its wire resistance has an upper edge under 1 GHz at
+ss_hot, and fails the 2 pF project row there.
 
 .. figure:: datasheet_gain.png
    :alt: small-signal gain against frequency at the five corners
@@ -209,7 +225,7 @@ rows, outside the operating conditions).
    ``make datasheet`` on revision 4cb8f78: 15.77, 14.02, 15.03, 16.28 and
    15.15 dB at 500 MHz and upper edges of 1137, 1186, 1042, 1206 and
    1182 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot. The wire resistance
-   takes 0.3 to 0.8 dB of gain and 0.3 to 0.4 GHz of the upper edge from the
+   takes 0.7 to 1.0 dB of gain and 0.3 to 0.5 GHz of the upper edge from the
    capacitance-only figures of the table above; the design notes (Upper band
    edge under 1 GHz with wire resistance) give the part that is how the
    extraction models the follower's sink.
@@ -290,16 +306,17 @@ current density (VBNL and VBPL). At six times the density its own
 third-order current opposes the second stage's, by 167 to 178 degrees at the
 four slow points (design notes, Active load at its own current density), so
 the load now cancels where the earlier replica of stage 2's unit added. In
-the run named under Performance, with the core extracted, the
-improvement is 7.06 dB at 1.32 V and -40 C, 0.20 dB at 1.08 V and -40 C, and
--1.16 and -0.54 dB at the two 105 C points, so the row is not met and stands
+the run named under Performance, with every block extracted, the
+improvement is 6.01 dB at 1.32 V and -40 C, 0.056 dB at 1.08 V and -40 C, and
+-1.16 and -0.56 dB at the two 105 C points, so the row is not met and stands
 on the pending list. IMD3 with the load is better than the earlier product's
-at all four points (-52.57, -66.37, -44.29 and -52.24 dBc against -45.44,
--50.62, -42.39 and -49.30 dBc, the earlier product's from the CI run of
-revision 93ea597, core extracted), and every IMD3 figure under Performance is
-taken with the load in place, meeting the specification's -36 dBc by
-6.1 dB or more at every corner (ff_hot, the linearity corner, is the worst at
--42.14 dBc).
+at all four points (-52.57, -66.37, -44.29 and -52.24 dBc in the CI run of
+revision 7c52630 against -45.44, -50.62, -42.39 and -49.30 dBc in that of
+revision 93ea597, both with the core alone extracted). Every IMD3 figure under
+Performance is taken with the load in place and meets the specification's
+-36 dBc at every corner, ff_hot worst at -41.68 dBc, 5.7 dB inside. The whole
+drawn driver with its wire resistance reads 4.4 to 5.9 dB worse at tt,
+ss_cold and ff_cold, and is not run at ss_hot or ff_hot.
 
 Four attempts at the row are recorded in the design notes (section Attempts at
 load_benefit): the unit counts and R_F2 with tracking bias, the load driven
@@ -362,16 +379,23 @@ with the parameters of your corner:
    * in .spiceinit
    osdi build/model/robdrv.osdi
 
-   .model robdrv_tt robdrv a1=7.1346 f_out=1.6738e9 a3=-55.752 a5=-33577 f_nl=5.8627e9
+   .model robdrv_tt robdrv a1=7.0575 f_out=1.6546e9 a3=-60.525 a5=-34337 f_nl=6.8751e9
    nrobdrv in out robdrv_tt
 
-The model bench fits the parameters at each corner from the transistors with
-the core extracted: a1 and f_out from the AC gain between 100 MHz and 1 GHz,
-and a3, a5 and f_nl from the complex gain of a 500 MHz tone with the output at
-20 to 200 mV peak. The fit never sees a two-tone result. The parameters
+The model bench fits the parameters at each corner from the transistors of
+each block's capacitance-only extraction: a1 and f_out from the AC gain
+between 100 MHz and 1 GHz, and a3, a5 and f_nl from the complex gain of a
+500 MHz tone with the output at 20 to 200 mV peak. The fit never sees a two-tone result. The parameters
 at every corner, with the model's IMD3 against the transistors', are in the
 last table under Performance, from the run named there; the same figures come
 from ``signoff sim signoff/robdrv.toml model --samples 0``.
+
+The model is fitted to, and agrees with, that capacitance-only assembly. Its
+IMD3 is about 4.5 to 5 dB better than the whole drawn driver's with its wire
+resistance (-52.90 against -48.37 dBc at tt, -50.47 against -45.44 dBc at
+ss_cold and -56.22 against -51.21 dBc at ff_cold, in the run named under
+Performance), so a system simulation with it overstates the linearity by that
+much.
 
 The model holds near 500 MHz and up to 200 mV peak at the output, which is
 the envelope peak of two 100 mV tones. Beyond that it folds back. It does not

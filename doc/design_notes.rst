@@ -1269,3 +1269,7 @@ A two-tone run that failed once in CI
    cause on the CI machine is still not known. The whole CI run of revision
    bdc768d here passed in 73 min 54 s with this run among its runs; used
    memory, sampled every 20 s, was at most 3.9 GB.
+   The 21 runs above share one extraction, and the extraction is not the
+   same from run to run: two ``signoff sim`` runs of the inputz bench at tt
+   on revision 2bbd1cd wrote netlists of the whole driver that differ in
+   node names and order, and read 1.4917 and 1.4893 kohm.

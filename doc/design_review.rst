@@ -470,3 +470,23 @@ covered in full stands on the pending list.
        added time in the power-down mode's benches, and with every block
        extracted the CI run of revision 83e01c5 took 56 min 39 s and that
        of revision bdc768d 73 min 54 s (README).
+
+Findings after the fourth review
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR28
+     - The datasheet gave capacitance-only figures as the drawn driver's,
+       which with wire resistance fails input resistance, noise figure and
+       the 2 pF edge.
+     - medium
+     - Datasheet and README say so.
+     - Pending rows, from signoff sim outside CI on revision 2bbd1cd.

@@ -167,8 +167,8 @@ def table_rows(rows, table, pending):
         figures = table[name]
         if name == "imd3_mismatch":
             worst = max(value for _, value in figures)
-            lines.append([words, limit_text(row), f"worst {fmt(worst)} of {len(figures)}", "", "", "",
-                          status(row, figures, pending)])
+            lines.append([words, limit_text(row), f"worst {fmt(worst)} of {len(figures)}"]
+                         + [""] * (len(CORNERS) - 1) + [status(row, figures, pending)])
             continue
         loads = sorted({m.group(1) for where, _ in figures for m in [re.search(r"cload=(\S+)", where)] if m})
         for cload in loads or [None]:

@@ -30,6 +30,13 @@ def test_corner_missing_from_a_row_fails():
         results_tables.table_rows(rows, table, set())
 
 
+def test_every_line_has_a_cell_for_each_corner():
+    rows = results_tables.specs("signoff/robdrv.toml")
+    table = {name: [(corner, 1.0) for corner in results_tables.CORNERS] for name, _ in results_tables.ROWS}
+    lines = results_tables.table_rows(rows, table, set())
+    assert lines and all(len(line) == len(results_tables.CORNERS) + 3 for line in lines)
+
+
 def test_unreadable_bench_log_fails(tmp_path):
     with pytest.raises(SystemExit):
         results_tables.bench_figures(tmp_path, "ac", "tt", ["iref_ua"])

@@ -35,7 +35,7 @@ From the CI run of revision 83e01c5, with every block's capacitance-only extract
 | upper -3 dB edge (MHz) | at least 1000 | 1539 | 1624 | 1334 | 1724 | 1609 | met |
 | peaking above the 500 MHz gain (dB), project row | at most 1 | 0.55 | 0.50 | 0.61 | 0.54 | 0.50 | met |
 | IMD3, 100 mV peak per tone at OUT (dBc) | at most -36 | -52.80 | -51.35 | -45.18 | -56.56 | -41.68 | met |
-| IMD3 over 30 fixed-seed mismatch samples (dBc) | at most -36 | worst -52.48 of 30 |  |  |  | met |
+| IMD3 over 30 fixed-seed mismatch samples (dBc) | at most -36 | worst -52.48 of 30 |  |  |  |  | met |
 | output 1 dB compression at 500 MHz (mV peak) | at least 200 | 390.5 | 346.1 | 317.6 | 418.7 | 291.8 | met |
 | HD2, 500 MHz at 200 mV peak on OUT (dBc), project row | at most -35 | -42.98 | -37.83 | -38.19 | -44.31 | -39.33 | met |
 | HD3, 500 MHz at 200 mV peak on OUT (dBc), project row | at most -35 | -48.33 | -48.21 | -41.08 | -51.29 | -36.05 | met |
@@ -115,11 +115,13 @@ Area from the same run's LVS:
 
 <!-- end of results -->
 
+The capacitance-only table is better than the whole drawn driver with its wire resistance, which is the product: on it the IMD3 reads 4.4 to 5.9 dB worse at tt, ss_cold and ff_cold (it is not run at ss_hot or ff_hot), the stretch row of 1500 MHz at tt is not met (1139 MHz), and the project rows of input resistance (at tt, ff_cold and ff_hot), noise figure and the upper edge into 2 pF (both at ss_hot) fail.
+
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, low resistors, high capacitors), ss_hot (1.08 V, 105 C, high resistors and capacitors), ff_cold (1.32 V, -40 C, low resistors and capacitors) and ff_hot (1.08 V, 105 C, low resistors and capacitors), where the linearity figures and the leakage are at their worst. The active-load improvement is taken at ss process with the ss_cold passives at 1.08 and 1.32 V and at -40 and 105 C.
 
-The active load is one unit run at six times the unit current from two level-shifted diodes of the reference (design notes, Active load at its own current density). In the CI run of revision 7c52630 (core extracted, the other blocks schematics) the improvement (load_benefit) read 0.20, 7.06, -1.16 and -0.54 dB at (1.08 V, -40 C), (1.32 V, -40 C), (1.08 V, 105 C) and (1.32 V, 105 C): above the specification's 3 dB at one point, and below zero at both hot points. IMD3 with the load read -52.57, -66.37, -44.29 and -52.24 dBc there, better at every point than the -45.44, -50.62, -42.39 and -49.30 dBc of the earlier product (CI run of revision 93ea597, core extracted), whose load was a replica of stage 2's unit at stage 2's current density. That is why the density load is the product, though the row is not met. With every block extracted (CI run of revision 83e01c5) it reads 0.06, 6.01, -1.16 and -0.57 dB. The row stays on the pending list with its best figure, and the lock records it as out of reach with the three attempts at stage 2's density; the fourth attempt, at the load's own density, is recorded beside them (`make loadbenefit-attempt4`, `-margins`, `-split4`).
+The active load is one unit run at six times the unit current from two level-shifted diodes of the reference (design notes, Active load at its own current density). In the CI run of revision 7c52630 (core extracted, the other blocks schematics) the improvement (load_benefit) read 0.20, 7.06, -1.16 and -0.54 dB at (1.08 V, -40 C), (1.32 V, -40 C), (1.08 V, 105 C) and (1.32 V, 105 C): above the specification's 3 dB at one point, and below zero at both hot points. IMD3 with the load read -52.57, -66.37, -44.29 and -52.24 dBc there, better at every point than the -45.44, -50.62, -42.39 and -49.30 dBc of the earlier product (CI run of revision 93ea597, core extracted), whose load was a replica of stage 2's unit at stage 2's current density. That is why the density load is the product, though the row is not met. With every block extracted (CI run of revision 83e01c5) it reads 0.056, 6.01, -1.16 and -0.56 dB. The row stays on the pending list with its best figure, and the lock records it as out of reach with the three attempts at stage 2's density; the fourth attempt, at the load's own density, is recorded beside them (`make loadbenefit-attempt4`, `-margins`, `-split4`).
 
-Every drawn block is checked by its own configuration (`signoff/robdrv_input.toml`, `robdrv_core.toml`, `robdrv_follower.toml`, `robdrv_gmref.toml`, `robdrv_bias.toml`, `robdrv_enable.toml`): DRC and LVS are clean and its row is met at tt, ss_cold and ff_cold. The whole drawn driver is checked by `signoff/robdrv_top.toml`: DRC, LVS and the LEF of the assembly, and its gain, upper band edge, IMD3 and the bias current of each block with the wire resistance extracted. The kit's antenna deck, which signoff does not run, passes on every block and on the whole driver (`make antenna`). In the CI run of revision 83e01c5 the whole driver with resistance reads 14.02 to 16.28 dB at 500 MHz, an upper edge of 1139 to 1208 MHz and IMD3 of -45.44 to -51.21 dBc at tt, ss_cold and ff_cold, and no bias current moves by more than 0.81% against the same extraction with its wire resistance shorted. Those figures are lower than the capacitance-only table above (0.3 to 0.8 dB of gain, 0.4 to 0.5 GHz of the upper edge), most of it VBN's resistance between the bias block's decoupling and the follower's sink and the extraction's model of the sink's gates (design notes, Upper band edge under 1 GHz with wire resistance).
+Every drawn block is checked by its own configuration (`signoff/robdrv_input.toml`, `robdrv_core.toml`, `robdrv_follower.toml`, `robdrv_gmref.toml`, `robdrv_bias.toml`, `robdrv_enable.toml`): DRC and LVS are clean and its row is met at tt, ss_cold and ff_cold. The whole drawn driver is checked by `signoff/robdrv_top.toml`: DRC, LVS and the LEF of the assembly, and its gain, upper band edge, IMD3 and the bias current of each block with the wire resistance extracted. The kit's antenna deck, which signoff does not run, passes on every block and on the whole driver (`make antenna`). In the CI run of revision 83e01c5 the whole driver with resistance reads 14.02 to 16.28 dB at 500 MHz, an upper edge of 1139 to 1208 MHz and IMD3 of -45.44 to -51.21 dBc at tt, ss_cold and ff_cold, and no bias current moves by more than 0.81% against the same extraction with its wire resistance shorted. Those figures are lower than the capacitance-only table above (0.7 to 0.9 dB of gain, 0.4 to 0.5 GHz of the upper edge, 4.4 to 5.9 dB of IMD3), most of it VBN's resistance between the bias block's decoupling and the follower's sink and the extraction's model of the sink's gates (design notes, Upper band edge under 1 GHz with wire resistance).
 
 The configurations plant five faults in copies of the project, and each is caught by the check that it aims at: R_F2 instanced as rsil at the same size, in the schematic and the layout, fails the model's gain row (model_gain); the follower sink drawn with a quarter of its fingers fails follower_current; VBP's power-down pull-up left out of the reference fails pd_current_hot; the load unit's drain contact left out of the core fails the core's LVS; and the OUT2 wire left out of the assembly fails the whole driver's LVS. In the CI run of revision 83e01c5 all five were caught: the rsil fault reads -10.65 to -7.07 dB against 12, the quarter sink 0.80 to 1.45 mA against 2 and the missing pull-up 281.5 uA against 10.
 
@@ -129,14 +131,12 @@ The configurations plant five faults in copies of the project, and each is caugh
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
-| IN | input | AC-coupled through C_IN, driven from 50 ohm; at 500 MHz it looks like 2.15 to 2.50 kohm in parallel with 1.25 to 1.35 pF (S11 -0.33 to -0.39 dB against 50 ohm), in the CI run of 83e01c5 with every block extracted |
+| IN | input | AC-coupled through C_IN, driven from 50 ohm; at 500 MHz it looks like 2.15 to 2.50 kohm in parallel with 1.25 to 1.35 pF (S11 -0.33 to -0.39 dB against 50 ohm), in the CI run of 83e01c5 with every block's capacitance-only extraction; with the wire resistance the resistance is lower and the capacitance higher, and the whole drawn driver fails the 1.5 kohm project row at tt, ff_cold and ff_hot |
 | OUT | output | follower output, about VDD - 0.6 V at DC, into the PA gate; held at VSS with EN low |
 | EN | input | enable, 1.2 V CMOS, high = on; one inverter's gates. With EN low every bias is off and the supply current is under 1 uA (10 uA at ff, 1.08 V, 105 C) |
 
 ## Blocks
 
-| block | file | contents |
-|---|---|---|
 | block | file | layout | size (um) | contents |
 |---|---|---|---|---|
 | robdrv_input | `cells/robdrv_input.sp` | `layout/robdrv_input.py` | 180.8 x 143.6 | C_IN (30 pF) split between the NMOS and PMOS gates, 28 units, R_BIG, R_b1 |
