@@ -185,7 +185,7 @@ Records that are not part of CI are make targets, and each writes its table unde
 | `make results RUN="..."` | the results tables of this README and of the datasheet (`doc/results.rst`) from the last `signoff run` of every configuration, naming the run given |
 | `make datasheet` | the datasheet's plots: the layout pictures and the gain at the five corners on the whole driver extracted with its wire resistance (`doc/datasheet_gain.png`) |
 
-The whole CI run timed in full (`bash .ci/run` on a clean clone of revision 83e01c5 with an empty HOME and the shared lock beside it: set-up, the measurement tests, every block's layout, the model, `signoff run` on all eight configurations two at a time with their planted faults, and the antenna deck) passed in 56 min 39 s on 8 cores (327 CPU-minutes). The driver's configuration took 3310 s, 608 s of it its three planted faults, the whole drawn driver's 550 s and each block's 8 to 45 s. signoff starts the driver's runs in the order of its rows, so the five toggle runs, whose rows come last, start about 24 minutes in and take about 21 minutes each, and the pull-up fault's powerdown run comes after them. That is about twice the 30 minutes aimed at. Run times vary on this machine: the whole CI run of revision a2bbb87, whose only change is the wording of a failed simulation's error, passed in 74 min 27 s (424 CPU-minutes, the driver's configuration 4371 s). The last whole CI run here, of revision bdc768d, which changes only the design notes after a2bbb87, passed in 73 min 54 s (the driver's configuration 4351 s, the whole drawn driver's 572 s; its CPU-minutes were not recorded). The project's CI run of revision 0d018dc failed on one run, the whole drawn driver's two-tone bench at ff_cold, for a cause that its report did not give (design notes, A two-tone run that failed once in CI). The CI run of revision ed2e08e, before the benches' steps were lengthened, was stopped at CI's two-hour limit (design notes, CI past its two-hour limit). No run was timed on 2 cores.
+The whole CI run timed in full (`bash .ci/run` on a clean clone of revision 83e01c5 with an empty HOME and the shared lock beside it: set-up, the measurement tests, every block's layout, the model, `signoff run` on all eight configurations two at a time with their planted faults, and the antenna deck) passed in 56 min 39 s on 8 cores (327 CPU-minutes). The driver's configuration took 3310 s, 608 s of it its three planted faults, the whole drawn driver's 550 s and each block's 8 to 45 s. signoff starts the driver's runs in the order of its rows, so the five toggle runs, whose rows come last, start about 24 minutes in and take about 21 minutes each, and the pull-up fault's powerdown run comes after them. That is about twice the 30 minutes aimed at. Run times vary on this machine: the whole CI run of revision a2bbb87, whose only change is the wording of a failed simulation's error, passed in 74 min 27 s (424 CPU-minutes, the driver's configuration 4371 s). The whole CI run of revision bdc768d, which changes only the design notes after a2bbb87, passed in 73 min 54 s (the driver's configuration 4351 s, the whole drawn driver's 572 s), and that of revision 05547cb, which changes only documents, the pending list and the results tables' generator, in 83 min 57 s (4936 s and 809 s); their CPU-minutes were not recorded. The project's CI run of revision 0d018dc failed on one run, the whole drawn driver's two-tone bench at ff_cold, for a cause that its report did not give (design notes, A two-tone run that failed once in CI). The CI run of revision ed2e08e, before the benches' steps were lengthened, was stopped at CI's two-hour limit (design notes, CI past its two-hour limit). No run was timed on 2 cores.
 
 ## Benches
 
