@@ -1273,3 +1273,11 @@ A two-tone run that failed once in CI
    same from run to run: two ``signoff sim`` runs of the inputz bench at tt
    on revision 2bbd1cd wrote netlists of the whole driver that differ in
    node names and order, and read 1.4917 and 1.4893 kohm.
+
+A results table with a missing cell
+   The line of the mismatch IMD3 row that ``scripts/results_tables.py``
+   wrote had one corner cell too few after ff_hot became the fifth corner,
+   so the datasheet's performance table did not render (read in the
+   datasheet as generated from the CI run of revision 83e01c5). The row
+   now has a cell for each corner, and both table writers stop with an
+   error when a line's cells do not match its header.

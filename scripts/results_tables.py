@@ -269,7 +269,14 @@ def area_lines(areas):
     return [[name, f"{areas[f'{name}.area_um2']:.0f}"] for name in names]
 
 
+def check_widths(header, lines):
+    for line in lines:
+        if len(line) != len(header):
+            fail(f"table line {line[0]!r} has {len(line)} cells against {len(header)} in the header")
+
+
 def rst_table(header, lines, widths=None):
+    check_widths(header, lines)
     out = [".. list-table::", "   :header-rows: 1"]
     if widths:
         out.append("   :widths: " + " ".join(str(w) for w in widths))
@@ -281,6 +288,7 @@ def rst_table(header, lines, widths=None):
 
 
 def md_table(header, lines):
+    check_widths(header, lines)
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     out += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
     return out

@@ -22,9 +22,13 @@ def test_row_missing_from_the_run_fails():
         results_tables.table_rows(rows, {"gain": [("tt", 16.7)]}, set())
 
 
+def full_table():
+    return {name: [(corner, 1.0) for corner in results_tables.CORNERS] for name, _ in results_tables.ROWS}
+
+
 def test_corner_missing_from_a_row_fails():
     rows = results_tables.specs("signoff/robdrv.toml")
-    table = {name: [(corner, 1.0) for corner in results_tables.CORNERS] for name, _ in results_tables.ROWS}
+    table = full_table()
     table["gain"] = [("tt", 16.7)]
     with pytest.raises(SystemExit, match="gain has no figure at ss_cold"):
         results_tables.table_rows(rows, table, set())
@@ -32,9 +36,14 @@ def test_corner_missing_from_a_row_fails():
 
 def test_every_line_has_a_cell_for_each_corner():
     rows = results_tables.specs("signoff/robdrv.toml")
-    table = {name: [(corner, 1.0) for corner in results_tables.CORNERS] for name, _ in results_tables.ROWS}
-    lines = results_tables.table_rows(rows, table, set())
+    lines = results_tables.table_rows(rows, full_table(), set())
     assert lines and all(len(line) == len(results_tables.CORNERS) + 3 for line in lines)
+
+
+@pytest.mark.parametrize("writer", [results_tables.rst_table, results_tables.md_table])
+def test_a_line_short_of_its_header_fails(writer):
+    with pytest.raises(SystemExit, match="has 2 cells against 3"):
+        writer(["row", "tt", "status"], [["gain", "16.7", "met"], ["imd3", "met"]])
 
 
 def test_unreadable_bench_log_fails(tmp_path):
