@@ -152,11 +152,12 @@ the row is not specified.
 .. include:: results.rst
 
 The whole drawn driver with its wire resistance, in its own table above, is
-worse than the capacitance-only assembly: its IMD3 reads 4.4 to 5.9 dB worse
-at tt, ss_cold and ff_cold (it is not run at ss_hot or ff_hot), its upper
-edge at tt, 1139 MHz, does not meet the 1500 MHz stretch row, and it fails
-the project rows of input resistance, noise figure and the upper edge into
-2 pF at the corners named below (Input, Noise, Load).
+worse than the capacitance-only assembly: its upper edge at tt, 1139 MHz,
+does not meet the 1500 MHz stretch row, its IMD3 is worse (Active load), and
+it fails the project rows of input resistance, noise figure and the upper
+edge into 2 pF (Input, Noise, Load). Those three failures come from
+``signoff sim`` runs on revision 2bbd1cd outside CI, whose figures the
+pending list gives.
 
 The R_FC loop's gain never reaches 1, so its margin is printed as 180 degrees.
 IMD3 is the worse of the two products (450 and 525 MHz) over the weaker

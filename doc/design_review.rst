@@ -471,19 +471,19 @@ covered in full stands on the pending list.
        extracted the CI run of revision 83e01c5 took 56 min 39 s and that
        of revision bdc768d 73 min 54 s (README).
 
-Findings after the fourth review
---------------------------------
+Cases raised after the fourth review
+------------------------------------
 
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
 
-   * - id
+   * - case
      - failing case
      - severity
      - fix
      - covered by
-   * - DR28
+   * - 1
      - The datasheet gave capacitance-only figures as the drawn driver's,
        which with wire resistance fails input resistance, noise figure and
        the 2 pF edge.

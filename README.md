@@ -115,7 +115,7 @@ Area from the same run's LVS:
 
 <!-- end of results -->
 
-The capacitance-only table is better than the whole drawn driver with its wire resistance, which is the product: on it the IMD3 reads 4.4 to 5.9 dB worse at tt, ss_cold and ff_cold (it is not run at ss_hot or ff_hot), the stretch row of 1500 MHz at tt is not met (1139 MHz), and the project rows of input resistance (at tt, ff_cold and ff_hot), noise figure and the upper edge into 2 pF (both at ss_hot) fail.
+The capacitance-only table is better than the whole drawn driver with its wire resistance, which is the product (its figures are below): its upper edge at tt, 1139 MHz, misses the 1500 MHz stretch row, and in `signoff sim` runs on revision 2bbd1cd outside CI it fails the project rows of input resistance (at tt, ff_cold and ff_hot), noise figure and the upper edge into 2 pF (both at ss_hot), as the pending list gives.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, low resistors, high capacitors), ss_hot (1.08 V, 105 C, high resistors and capacitors), ff_cold (1.32 V, -40 C, low resistors and capacitors) and ff_hot (1.08 V, 105 C, low resistors and capacitors), where the linearity figures and the leakage are at their worst. The active-load improvement is taken at ss process with the ss_cold passives at 1.08 and 1.32 V and at -40 and 105 C.
 
@@ -131,7 +131,7 @@ The configurations plant five faults in copies of the project, and each is caugh
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
-| IN | input | AC-coupled through C_IN, driven from 50 ohm; at 500 MHz it looks like 2.15 to 2.50 kohm in parallel with 1.25 to 1.35 pF (S11 -0.33 to -0.39 dB against 50 ohm), in the CI run of 83e01c5 with every block's capacitance-only extraction; with the wire resistance the resistance is lower and the capacitance higher, and the whole drawn driver fails the 1.5 kohm project row at tt, ff_cold and ff_hot |
+| IN | input | AC-coupled through C_IN, driven from 50 ohm; at 500 MHz it looks like 2.15 to 2.50 kohm in parallel with 1.25 to 1.35 pF (S11 -0.33 to -0.39 dB against 50 ohm), in the CI run of 83e01c5 with every block's capacitance-only extraction; with the wire resistance the resistance is lower and the capacitance higher, and the whole drawn driver fails the 1.5 kohm project row at tt, ff_cold and ff_hot (`signoff sim` on revision 2bbd1cd, outside CI) |
 | OUT | output | follower output, about VDD - 0.6 V at DC, into the PA gate; held at VSS with EN low |
 | EN | input | enable, 1.2 V CMOS, high = on; one inverter's gates. With EN low every bias is off and the supply current is under 1 uA (10 uA at ff, 1.08 V, 105 C) |
 
